@@ -1,0 +1,59 @@
+* Bukaro start-up bench: 10 us supply ramp with the picked code, run to 30 us
+.include ../blocks/bukaro.spice
+.include package.spice
+.include tester.inc
+
+* ramp = 0 holds the supply at vdd for the pick and the operating point
+.param ramp = 0
+Vsup vboard 0 pwl(0 {vdd*(1-ramp)} 10u {vdd} 30u {vdd})
+Vport1 src1 0 0
+Vport2 src2 0 0
+Vls lsgnd 0 0
+Xpkg src1 p1 src2 p2 vboard lsgnd rfin lsrc ltank rfout vdd vss bukaro_package
+Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb bukaro
+
+.control
+.include trim_pick.inc
+
+* operating point that the rf bench works from
+op
+let ls_op = i(vls)
+let rest_op = -i(vsup) - i(vls)
+set ls_op_ma = $&ls_op
+set rest_op_ma = $&rest_op
+
+* ramp from zero
+alterparam ramp = 1
+reset
+tran 10n 30u 0 20n
+let ls_current = i(vls)
+let rest_current = -i(vsup) - i(vls)
+meas tran ls_end find ls_current at=30u
+meas tran rest_end find rest_current at=30u
+let ls_band = abs(ls_current/ls_end - 1) - 0.01
+let rest_band = abs(rest_current/rest_end - 1) - 0.01
+meas tran ls_settled when ls_band=0 cross=last
+meas tran rest_settled when rest_band=0 cross=last
+let t_start = max(ls_settled, rest_settled)
+let t_start_us = (t_start - 10u)*1e6
+if t_start_us < 0
+  let t_start_us = 0
+end
+
+* the state reached must be the one that gain and noise are judged in
+let ls_error_pct = 100*abs(ls_end/$ls_op_ma - 1)
+let rest_error_pct = 100*abs(rest_end/$rest_op_ma - 1)
+if ls_error_pct > 3
+  let t_start_us = 99
+end
+if rest_error_pct > 3
+  let t_start_us = 99
+end
+
+echo "t_start_us = $&t_start_us"
+echo "ls_error_pct = $&ls_error_pct"
+echo "rest_error_pct = $&rest_error_pct"
+echo "ls_ma = $&ls_end"
+echo "code = $picked_code"
+.endc
+.end
