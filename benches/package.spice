@@ -1,9 +1,9 @@
 * Bukaro application circuit: package, board and ports
 
 * Ports are ideal sources behind these 50 ohm resistors. Port 1's resistor must make its noise at
-* 290 K so that .noise gives the noise figure at any corner temperature. ngspice 45 takes a resistor's
-* instance temp as degrees above 27 C in its noise, so temp=-10.15 is 290 K there (temp=16.85 gave
-* 317 K). Port 2's resistor is noiseless, since the output noise is judged against the input source only.
+* 290 K so that .noise gives the noise figure at any corner temperature. ngspice 45 adds TNOM (27 C)
+* to a resistor's instance temp in its noise, so temp=-10.15 is 290 K there and temp=16.85 would be
+* 317 K. Port 2's resistor is noiseless, since the output noise is judged against the input source only.
 .subckt bukaro_package SRC1 P1 SRC2 P2 VBOARD LSGND RFIN LSRC LTANK RFOUT VDD VSS
 .param f0 = 401.635e6
 .param qind = 10

@@ -12,10 +12,23 @@ def from_port_voltages(v1_drive1, v2_drive1, v1_drive2, v2_drive2, drive=1.0):
     return np.array([[s11, s12], [s21, s22]])
 
 
+# Below this both terms of mu count as zero.
+MU_TINY = 1e-12
+
+
 def mu(s):
     s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
     delta = s11 * s22 - s12 * s21
-    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    numerator = 1 - np.abs(s11) ** 2
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+
+    # A lossless two-port that reflects everything at port 1 gives 0/0. Such points get the
+    # lossless value 1, and a zero denominator under a nonzero numerator gives +-inf.
+    vanishing = denominator <= MU_TINY
+    safe = np.where(vanishing, 1.0, denominator)
+    limit = np.where(numerator > MU_TINY, np.inf, np.where(numerator < -MU_TINY, -np.inf, 1.0))
+    result = np.where(vanishing, limit, numerator / safe)
+    return result if np.ndim(result) else float(result)
 
 
 def db(value):

@@ -42,3 +42,26 @@ def test_db_refuses_zero_and_nan():
     with pytest.raises(ValueError):
         sparam.db(float("nan"))
     assert sparam.db(10.0) == pytest.approx(20.0)
+
+
+def test_mu_of_lossless_series_reactance():
+    reactance = np.array([1.0, 30.0, 500.0])
+    s11 = 1j * reactance / (1j * reactance + 100.0)
+    s21 = 100.0 / (1j * reactance + 100.0)
+    s = np.array([[s11, s21], [s21, s11]])
+    assert np.allclose(sparam.mu(s), 1.0, atol=1e-12)
+
+
+def test_mu_without_division_by_zero():
+    reflecting = np.array([[1.0 + 0j, 0.0], [0.0, -1.0 + 0j]])
+    unilateral_matched = np.array([[0.3 + 0j, 0.0], [4.0, 0.0]])
+    with np.errstate(all="raise"):
+        assert sparam.mu(reflecting) == 1.0
+        assert sparam.mu(unilateral_matched) == np.inf
+        stacked = np.stack([reflecting, unilateral_matched], axis=-1)
+        assert list(sparam.mu(stacked)) == [1.0, np.inf]
+
+
+def test_mu_of_unilateral_is_inverse_s22():
+    s = np.array([[0.3, 0.0], [4.0, -0.25]])
+    assert sparam.mu(s) == pytest.approx(4.0)
