@@ -5,7 +5,10 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: setup sim test signoff
+# configuration corner that carries each process of the targets
+corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
+
+.PHONY: setup sim trim trim-table detector-cal testmode slope test
 
 setup: $(PYTHON_VENV)/.done
 
@@ -14,9 +17,23 @@ $(PYTHON_VENV)/.done:
 	$(PYTHON) -m pip install -q numpy scipy scikit-rf matplotlib pytest
 	touch $@
 
-# The rf bench and the front end are not built yet, so this target fails instead of printing figures.
 sim: setup
-	@test -f benches/rf.sp || { echo "make sim: benches/rf.sp is not built yet (see signoff/pending)" >&2; exit 1; }
+	$(PYTHON) benches/sim_summary.py $(CORNER) $(VDD) $(TEMP)
+
+trim: setup
+	signoff sim signoff/bukaro.toml trim --corner $(corner_name)
+
+testmode: setup
+	signoff sim signoff/bukaro.toml testmode --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP)
+
+trim-table: setup
+	$(PYTHON) benches/trim_table.py
+
+detector-cal: setup
+	$(PYTHON) benches/detector/calibrate.py
+
+slope:
+	python3 benches/ptat/slope.py
 
 test: setup
 	$(PYTHON) -m pytest -q

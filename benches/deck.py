@@ -39,3 +39,29 @@ def front_end(thresholds=None):
 
 def trim_pick():
     return inline(BENCHES / "trim_pick.inc")
+
+
+KIT = "/opt/pdk/sky130A/libs.tech/combined"
+PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def models(fet, res="nom", cap=None, mismatch=False, seed=1):
+    """Kit model lines for a transistor corner with the passives moved on their own."""
+    cap = cap or res
+    return "\n".join([
+        f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+        ".param process_mc_factor=1", ".param mismatch_factor=1",
+        f".include {KIT}/continuous/parameters_fet_{fet}.spice",
+        f".include {KIT}/continuous/parameters_res_{res}.spice",
+        f".include {KIT}/continuous/parameters_cap_{cap}.spice",
+        *(f".include {KIT}/continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f".include {KIT}/corners/{fet}.spice",
+        f".include {KIT}/corners/{fet}/specialized_cells.spice",
+        f".include {KIT}/rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}.spice",
+        f".include {KIT}/rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}__lin.spice",
+        f".option seed={seed}",
+    ])
+
+
+def cells():
+    return "\n".join(inline(ROOT / "blocks" / f"{name}.spice") for name in ("bukaro_lna", "bukaro_buf", "bukaro_ptat", "bukaro_det"))

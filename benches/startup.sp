@@ -19,8 +19,8 @@ Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb bukaro
 op
 let ls_op = i(vls)
 let rest_op = -i(vsup) - i(vls)
-set ls_op_ma = $&ls_op
-set rest_op_ma = $&rest_op
+set ls_op_amps = $&ls_op
+set rest_op_amps = $&rest_op
 
 * ramp from zero
 alterparam ramp = 1
@@ -30,30 +30,31 @@ let ls_current = i(vls)
 let rest_current = -i(vsup) - i(vls)
 meas tran ls_end find ls_current at=30u
 meas tran rest_end find rest_current at=30u
-let ls_band = abs(ls_current/ls_end - 1) - 0.01
-let rest_band = abs(rest_current/rest_end - 1) - 0.01
-meas tran ls_settled when ls_band=0 cross=last
-meas tran rest_settled when rest_band=0 cross=last
-let t_start = max(ls_settled, rest_settled)
-let t_start_us = (t_start - 10u)*1e6
-if t_start_us < 0
-  let t_start_us = 0
-end
-
-* the state reached must be the one that gain and noise are judged in
-let ls_error_pct = 100*abs(ls_end/$ls_op_ma - 1)
-let rest_error_pct = 100*abs(rest_end/$rest_op_ma - 1)
-if ls_error_pct > 3
-  let t_start_us = 99
-end
-if rest_error_pct > 3
-  let t_start_us = 99
+* The state reached must be the one that gain and noise are judged in. A bias that never starts,
+* or starts into another state, prints 99 us.
+let ls_error_pct = 100*abs(ls_end/$ls_op_amps - 1)
+let rest_error_pct = 100*abs(rest_end/$rest_op_amps - 1)
+let t_start_us = 99
+if ls_error_pct < 3
+  if rest_error_pct < 3
+    let ls_band = abs(ls_current/ls_end - 1) - 0.01
+    let rest_band = abs(rest_current/rest_end - 1) - 0.01
+    meas tran ls_settled when ls_band=0 cross=last
+    meas tran rest_settled when rest_band=0 cross=last
+    let t_start_us = (max(ls_settled, rest_settled) - 10u)*1e6
+    if t_start_us < 0
+      let t_start_us = 0
+    end
+  end
 end
 
 echo "t_start_us = $&t_start_us"
 echo "ls_error_pct = $&ls_error_pct"
 echo "rest_error_pct = $&rest_error_pct"
-echo "ls_ma = $&ls_end"
+let ls_ma = ls_end*1e3
+let rest_ma = rest_end*1e3
+echo "ls_ma = $&ls_ma"
+echo "rest_ma = $&rest_ma"
 echo "code = $picked_code"
 .endc
 .end

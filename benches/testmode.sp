@@ -30,8 +30,7 @@ echo "hold_dc_v = $&atb_off"
 
 * S21 at the same corner
 ac lin 1 401.635e6 401.635e6
-let s21_sp_db = db(2*v(p2))
-echo "s21_sp_db = $&s21_sp_db"
+write testmode_f0.raw v(p1) v(p2)
 echo "code = $picked_code"
 .endc
 .end
