@@ -12,7 +12,7 @@ XCbias5 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCbias6 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCbias7 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCbias8 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=8 ; 3.9 kohm, Rb (100 pF + Ctot) near 0.4 us and 0.1 dB of NF
+XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=4 ; 2.4 kohm, Rb (100 pF + Ctot) near 0.25 us for start-up, 0.1 dB of NF
 Cwire_rfin RFIN VSS 20f ; wire load, estimate
 
 * input device and cascode
