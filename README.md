@@ -2,35 +2,83 @@
 
 Bukaro is a 401.635 MHz low-noise amplifier hard macro on SKY130 at 1.8 V for the receiver of a
 satellite environmental data-collection radio. An inductively degenerated cascode is biased by a
-trimmed PTAT current so that its noise figure stays nearly flat from -40 to 85 C. A common-drain
-follower drives the 50 ohm output, a self-cascode PTAT reference with start-up and a 3-bit slope code
-sets the bias, and an envelope detector reads the gain on an analog test bus.
+trimmed PTAT current, so its gm rises with temperature and its noise figure stays nearly flat from
+-40 to 85 C. A common-drain follower drives the 50 ohm output from a mirrored copy of the same
+current. A self-biased PTAT reference with start-up and a 3-bit slope code sets the bias, and an
+envelope detector reads the gain on an analog test bus. There is no logic.
 
-## State
+```
+ board and package (benches/package.spice)               | core: bukaro (blocks/bukaro.spice wires the leaves)
+                                                         |
+ port 1 -- 100p -- Lg 28n (Q=10) -- bond 1n -+- RFIN ----+- bukaro_lna: M1 (Cex g-s, Rb bias) + M2 cascode ----- LTANK --+
+ 50 ohm at 290 K                  pad 0.2 pF |           |    M1 source -- LSRC -- bond 1n -- Ls 4n (Q=10) -- ground      |
+ board VDD -- Ld 33n (Q=10) -- bond 1n -- LTANK          |    Ctank and Rp at LTANK, damped supply decoupling            |
+                                                         | bukaro_buf: follower M3, sink M4 <----------------------------+
+ port 2 -- 100p -- bond 1n ----------------- RFOUT ------+---- M3 source
+ board VDD, ground -- bond 1n each -- VDD, VSS           | bukaro_det: AC-coupled follower, hold C, test mux -> ATB
+ TRIM2..0, TSEL from the tester                          | bukaro_ptat: PTAT core + start-up, slope DAC, mirrors
+                                                         |    IB_LNA, IB_BUF (shaped), IB_DET (TSEL=1), IB_TEST (TSEL=0)
+```
 
-Nothing of the circuit is built yet. The blocks, the package model, the benches and the measurements
-are listed in `signoff/pending`, which CI prints, with every row of the specification. No figure has
-been measured, so there is no table of results yet.
+## Results
 
-| block | file | state |
-|---|---|---|
-| cascode LNA | `blocks/bukaro_lna.spice` | not written |
-| output follower | `blocks/bukaro_buf.spice` | not written |
-| PTAT reference, slope DAC | `blocks/bukaro_ptat.spice` | not written |
-| envelope detector, test mux | `blocks/bukaro_det.spice` | not written |
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run
+signoff/bukaro.toml` of the committed tree, with the package model and the code that the production
+trim picked at each corner (011 everywhere in the first-cut table). The worst corner is named.
+
+| row | limit | tt | worst | worst corner |
+|---|---|---|---|---|
+| S21 (dB) | at least 15 | 21.2 | 19.2 | ss_cold |
+| NF (dB) | at most 4.5 | 3.0 | 3.97 | ss_hot |
+| S11 (dB) | at most -8 | -31.2 | -15.5 | ss_cold |
+| least mu, 10 MHz to 10 GHz | at least 1 | 1.095 | 1.078 | ff_cold |
+| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.87 | 0.93 | ss_hot |
+| detector error at -35 dBm (dB) | at most 2 | 0.44 | 0.55 | ss_hot |
+| start-up after a 10 us ramp (us) | at most 2 | 0.04 | 0.16 | ss_cold |
+| power, test mode off (mW) | at most 18 | 16.1 | | tt only |
+| model gain error (dB) | at most 0.5 | | | not built |
+
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) with high resistors
+and capacitors, and ff_cold (1.98 V, -40 C) with low ones. The NF spread before trim (code 000) is
+0.93 to 1.04 dB in the same run. `signoff run` ends SIGNOFF OPEN: what is not built yet (the
+Verilog-A model, the mismatch rows, the crossings, the layout, the sweeps and the datasheet) is
+listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
 ```
-make sim CORNER=tt VDD=1.8 TEMP=27   # sets up the Python environment, then runs the front end (fails until the rf bench exists)
+make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, runs the rf bench, prints "S21 21.2 dB, NF 3.0 dB, S11 -31.2 dB (schematic; ...)"
 make test                            # pytest, then signoff run signoff/bukaro.toml, then prints signoff/pending
 ```
 
-CI runs `bash .ci/run`, which checks the tools and calls `make test`.
+CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Other targets:
 
-## Tools
+| target | what it does |
+|---|---|
+| `make trim CORNER=tt` | the production pick at 27 C and 1.8 V, then NF from -40 to 85 C (the trim bench) |
+| `make testmode CORNER=ss VDD=1.62 TEMP=85` | the tester's detector reading against S21 |
+| `make trim-table` | rewrites `data/trim_thresholds.spice` from slope simulations |
+| `make detector-cal` | rewrites `data/detector_cal.spice` from the detector alone at tt |
+| `make slope` | the PTAT's temperature slope per code and corner (outside CI) |
+
+CORNER takes tt, ss or ff (the configuration's tt, ss_hot and ff_cold corners) or a corner's name.
+
+## Tools and packages
 
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS signs
   the macro off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, installed into `.venv` by `make setup`.
+- Python 3 with venv (Debian's python3-venv), and numpy, scipy, scikit-rf, matplotlib and pytest from
+  PyPI, which `make setup` installs into `.venv`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `blocks/` | the top `bukaro` and the four leaves, hand-written SPICE |
+| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts |
+| `meas/` | raw-file reader, S-parameters and mu, noise figure, worst corner, trim table, detector curve |
+| `data/` | generated trim thresholds and detector curve, each naming its generator |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
+| `tests/` | pytest cases, `tests/cases/` for inputs the project writes, `tests/faults/` for planted faults |
+| `doc/` | block notes, the design review table and one note for each design failure |
