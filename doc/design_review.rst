@@ -37,7 +37,8 @@ are not made yet and stand in ``signoff/pending`` under ``crossings`` or ``misma
      - At ss, 1.62 V, 85 C and code 011 the output sink leaves saturation.
      - medium
      - That crossing sizes M4 for 0.15 V of headroom.
-     - an operating point at that crossing, not run yet (a crossing)
+     - ``.venv/bin/python benches/sink_headroom.py``, an operating point at that crossing: Vds 0.54 V,
+       Vdsat 0.32 V, so 0.21 V of headroom.
    * - R5
      - A transmission gate at ss, 1.62 V, -40 C does not pass a mid-rail hold node.
      - high

@@ -19,7 +19,9 @@ slew at the end of the ramp. At 2.4 kohm it settles within 0.2 us, for about 0.1
 The tank is the board's Ld of 33 nH (Q = 10) with three MIM capacitors of 28 x 24 um on core and a
 poly Rp of about 440 ohm, which sets the loaded Q near 4. S21 at tt is near 21 dB. The follower M3
 (96 um, L = 0.15 um) runs at 4.5 mA from a 1:45 mirror (M4, 180 um, L = 0.5 um). Its body is at VSS,
-so the buffer loses 5.1 dB at tt into port 2 (rf prints it as buf_gain_db).
+so the buffer loses 5.1 dB at tt into port 2 (rf prints it as buf_gain_db). At ss, 1.62 V, 85 C
+with code 011 the PTAT current has raised the sink to 5.8 mA and RFOUT sits at 0.54 V, which leaves
+M4 0.21 V above its Vdsat (`.venv/bin/python benches/sink_headroom.py`, schematic).
 
 The supply pad carries 20 pF of MIM in series with a 10 ohm poly resistor (res_generic_po), which
 damps the resonance of the supply and ground bond wires near 1.1 GHz.
