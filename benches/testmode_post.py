@@ -25,13 +25,21 @@ def main():
         plot = find_plot(read_raw(folder / "testmode_f0.raw"), "ac analysis")
         s21_db = float(sparam.db(2 * plot.vector("v(p2)"))[0])
         curve = detector.load_curve(CURVE)
-        predicted_db = detector.s21_db_from_amplitude(detector.amplitude_mv(curve, delta_v_mv, temp))
     except (RawFileError, ValueError, KeyError) as error:
         sys.exit(f"testmode post: {error}")
 
+    # A step that the curve cannot place is a detector that does not work, so it fails the row.
+    try:
+        predicted_db = detector.s21_db_from_amplitude(detector.amplitude_mv(curve, delta_v_mv, temp))
+        error_db = abs(predicted_db - s21_db)
+    except detector.DetectorCurveError as error:
+        print(f"testmode post: {error}", file=sys.stderr)
+        predicted_db, error_db = None, 99.0
+
     print(f"s21_sp_db = {s21_db:.4f}")
-    print(f"s21_predicted_db = {predicted_db:.4f}")
-    print(f"det_error_db = {abs(predicted_db - s21_db):.4f}")
+    if predicted_db is not None:
+        print(f"s21_predicted_db = {predicted_db:.4f}")
+    print(f"det_error_db = {error_db:.4f}")
 
 
 if __name__ == "__main__":
