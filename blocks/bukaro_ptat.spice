@@ -76,7 +76,7 @@ XMlna_steer IB_LNA pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=2 nf=19 ad=11.0
 XMbuf_floor IB_BUF pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=162 l=2 nf=81 ad=46.98 as=46.98 pd=370.98 ps=370.98 ; as for IB_LNA
 XMbuf_steer IB_BUF pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=2 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02 ; as for IB_LNA
 XMdet det pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
-XMdet_swn det TSEL IB_DET VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=1, lvt passes the pin near 0.8 V at 1.62 V
+XMdet_swn det TSEL IB_DET VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=1, lvt passes the pin near 0.9 V at 1.62 V
 XMdet_swp IB_DET tsel_n det VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; standard Vt so that it leaks under 1 nA when off
 XMtest test pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
 XMtest_swn test tsel_n IB_TEST VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=0, as for XMdet_swn
