@@ -1,5 +1,5 @@
 * Bukaro PTAT bias: self-biased PTAT core, Vgs/R current, slope DAC and output mirrors
-.subckt bukaro_ptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST
+.subckt bukaro_ptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST IB_CAS
 
 * core
 XMP1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA, lvt so that two diodes fit in 1.62 V, 1 uA a finger in every pMOS mirror
@@ -78,6 +78,7 @@ XMbuf_steer IB_BUF pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=2 nf=19 ad=11.0
 XMdet det pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
 XMdet_swn det TSEL IB_DET VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=1, lvt passes the pin near 0.9 V at 1.62 V
 XMdet_swp IB_DET tsel_n det VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; standard Vt so that it leaks under 1 nA when off
+XMcas IB_CAS pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA for the LNA's cascode gate stack, free of the code
 XMtest test pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
 XMtest_swn test tsel_n IB_TEST VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=0, as for XMdet_swn
 XMtest_swp IB_TEST TSEL test VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as for XMdet_swp
