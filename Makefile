@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim trim trim-table detector-cal testmode slope test
+.PHONY: setup sim noise trim trim-table detector-cal testmode slope test
 
 setup: $(PYTHON_VENV)/.done
 
@@ -19,6 +19,9 @@ $(PYTHON_VENV)/.done:
 
 sim: setup
 	$(PYTHON) benches/sim_summary.py $(CORNER) $(VDD) $(TEMP)
+
+noise: setup
+	signoff sim signoff/bukaro.toml noise --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP)
 
 trim: setup
 	signoff sim signoff/bukaro.toml trim --corner $(corner_name)

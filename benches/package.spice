@@ -26,6 +26,7 @@ Rbond_rfin rfin_bond RFIN {rbond}
 Cpad_rfin RFIN 0 0.2p
 
 * degeneration: bond wire, then Ls to the bench's ground at LSGND (where its current is read)
+Cpad_lsrc LSRC 0 0.2p
 Lbond_lsrc LSRC lsrc_bond {lbond}
 Rbond_lsrc lsrc_bond ls_top {rbond}
 Ls ls_top ls_loss {ls}
@@ -36,8 +37,10 @@ Ld VBOARD ld_loss {ld}
 Rld ld_loss ltank_bond {2*3.14159265*f0*ld/qind} tc1=2e-3
 Lbond_ltank ltank_bond ltank_pad {lbond}
 Rbond_ltank ltank_pad LTANK {rbond}
+Cpad_ltank LTANK 0 0.2p
 
-* output: bond wire, DC block
+* output: pad, bond wire, DC block
+Cpad_rfout RFOUT 0 0.2p
 Lbond_rfout RFOUT rfout_bond {lbond}
 Rbond_rfout rfout_bond out_block {rbond}
 Cdc2 out_block P2 {cdc}

@@ -29,3 +29,56 @@ def friis(stages):
         total += factor if position == 0 else (factor - 1) / gain_before
         gain_before *= gain
     return total
+
+
+# leaves of a kit resistor subcircuit, grouped under their instance
+RESISTOR_PARTS = ("rbody", "rhead", "rsky130_fd_pr__res_generic_po")
+
+
+def contributor(name):
+    """Instance path of one total noise vector of a .noise spectrum plot, or None for a sub-part.
+
+    MOSFETs come as onoise.m.PATH.mMODEL with .id, .1overf and other parts, resistors as
+    onoise_r.PATH with _thermal and _1overf parts, where a kit resistor adds its own leaf.
+    """
+    if name.startswith("onoise.m."):
+        path, separator, model = name[len("onoise.m."):].rpartition(".m")
+        return path if separator and "." not in model else None
+    if name.startswith("onoise_r"):
+        if name.endswith(("_thermal", "_1overf")):
+            return None
+        path = name[len("onoise_r"):].lstrip(".")
+        parent, _, leaf = path.rpartition(".")
+        return parent if parent and leaf in RESISTOR_PARTS else path
+    return None
+
+
+def shares(vectors):
+    """Share in percent of the output noise power of every instance, largest first.
+
+    The vectors are the spectral densities (V/sqrt(Hz)) of a one-point noise plot, and their powers
+    must add up to onoise_spectrum.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise ValueError("the plot has no onoise_spectrum")
+    total = float(np.abs(np.ravel(vectors["onoise_spectrum"])[0])) ** 2
+    power = {}
+    for name, values in vectors.items():
+        path = contributor(name)
+        if path is not None:
+            power[path] = power.get(path, 0.0) + float(np.abs(np.ravel(values)[0])) ** 2
+    if not power or not np.isfinite(total) or total <= 0:
+        raise ValueError("the plot has no noise contributors")
+    if abs(sum(power.values()) / total - 1) > 1e-3:
+        raise ValueError(f"the contributors add up to {sum(power.values()) / total:.4f} of the output noise")
+    return sorted(((path, 100 * value / total) for path, value in power.items()),
+                  key=lambda item: -item[1])
+
+
+def flicker_share(vectors, path):
+    """Share in percent of the output noise power in the flicker part of one MOSFET."""
+    total = float(np.abs(np.ravel(vectors["onoise_spectrum"])[0])) ** 2
+    parts = [name for name in vectors if name.startswith(f"onoise.m.{path}.m") and name.endswith(".1overf")]
+    if len(parts) != 1:
+        raise ValueError(f"no single flicker part for {path}")
+    return 100 * float(np.abs(np.ravel(vectors[parts[0]])[0])) ** 2 / total

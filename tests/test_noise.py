@@ -48,3 +48,43 @@ def test_friis_refuses_bad_stages():
         noise.friis([(10, 0.5)])
     with pytest.raises(ValueError):
         noise.friis([(0, 2)])
+
+
+def split_vectors(m1=3e-9, m1_flicker=1e-9, body=2e-9, head=1e-9, port=4e-9, total=None):
+    parts = {
+        "onoise.m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8": m1,
+        "onoise.m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8.id": math.sqrt(m1 ** 2 - m1_flicker ** 2),
+        "onoise.m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8.1overf": m1_flicker,
+        "onoise_r.xdut.xlna.xrb.rbody": body,
+        "onoise_r.xdut.xlna.xrb.rbody_thermal": body,
+        "onoise_r.xdut.xlna.xrb.rhead": head,
+        "onoise_r.xpkg.rport1": port,
+        "onoise_r.xpkg.rport1_thermal": port,
+    }
+    power = m1 ** 2 + body ** 2 + head ** 2 + port ** 2
+    parts["onoise_spectrum"] = math.sqrt(power) if total is None else total
+    parts["inoise_spectrum"] = 1e-9
+    return {name: [value] for name, value in parts.items()}
+
+
+def test_noise_split_groups_parts_by_instance():
+    split = dict(noise.shares(split_vectors()))
+    power = 9 + 4 + 1 + 16
+    assert set(split) == {"xdut.xlna.xm1", "xdut.xlna.xrb", "xpkg.rport1"}
+    assert split["xpkg.rport1"] == pytest.approx(100 * 16 / power)
+    assert split["xdut.xlna.xrb"] == pytest.approx(100 * 5 / power)
+    assert split["xdut.xlna.xm1"] == pytest.approx(100 * 9 / power)
+    assert [path for path, _ in noise.shares(split_vectors())][0] == "xpkg.rport1"
+
+
+def test_noise_split_flicker_part():
+    assert noise.flicker_share(split_vectors(), "xdut.xlna.xm1") == pytest.approx(100 * 1 / 30)
+
+
+def test_noise_split_refuses_parts_that_do_not_add_up():
+    with pytest.raises(ValueError):
+        noise.shares(split_vectors(total=2e-9))
+    vectors = split_vectors()
+    del vectors["onoise_spectrum"]
+    with pytest.raises(ValueError):
+        noise.shares(vectors)
