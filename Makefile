@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise trim trim-table detector-cal testmode slope test
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope test
 
 setup: $(PYTHON_VENV)/.done
 
@@ -34,6 +34,9 @@ trim-table: setup
 
 detector-cal: setup
 	$(PYTHON) benches/detector/calibrate.py
+
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 slope:
 	python3 benches/ptat/slope.py

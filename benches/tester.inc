@@ -4,6 +4,8 @@
 * the IB_TEST reading) or presents its 1 Mohm, 10 pF meter (atb_hold = 0).
 .param trim_bit2 = 0 trim_bit1 = 0 trim_bit0 = 0
 .param tsel_bit = 0 atb_hold = 1
+* A crossing run may set a code in place of the pick; 99 leaves the pick alone.
+.param forced_code = 99
 Vtrim2 trim2 0 {trim_bit2*vdd}
 Vtrim1 trim1 0 {trim_bit1*vdd}
 Vtrim0 trim0 0 {trim_bit0*vdd}
@@ -29,6 +31,7 @@ Cmeter atb 0 10p
 .csparam trim_code_6 = {trim_code_6}
 .csparam trim_code_7 = {trim_code_7}
 .csparam trim_code_8 = {trim_code_8}
+.csparam forced_code = {forced_code}
 .csparam corner_vdd = {vdd}
 .csparam corner_tsel = {tsel_bit}
 .csparam corner_atb_hold = {atb_hold}

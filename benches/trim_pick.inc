@@ -41,6 +41,9 @@ end
 if reading_ua >= trim_edge_7
   let code = trim_code_8
 end
+if forced_code < 9
+  let code = forced_code
+end
 
 * two's complement bits
 let code_unsigned = code
