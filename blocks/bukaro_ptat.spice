@@ -1,12 +1,20 @@
-* Bukaro PTAT bias: self-biased PTAT core, Vgs/R current, slope DAC and output mirrors
+* Bukaro PTAT bias: self-cascode PTAT core, Vgs/R current, slope DAC and output mirrors
 .subckt bukaro_ptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST IB_CAS
 
 * core
-XMP1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA, lvt so that two diodes fit in 1.62 V, 1 uA a finger in every pMOS mirror
-XMP2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 1:1 with XMP1
-XMN1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; wide for weak inversion, which keeps dVgs near PTAT
-XMN2 pb nb ns VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 ; 8 times XMN1, dVgs near 77 mV at 27 C
-XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=33.3 ; 7.9 kohm, sets the 10 uA core current
+* Every device of the loop is a self-cascode: the short, wide top device holds the bottom one's
+* drain still, so the loop barely sees the supply (after the self-cascode reference of "A 130nm
+* CMOS UHF Satellite Receiver Front-End for the Brazilian Environmental Data Collecting System",
+* section 8.1, figure 8.1).
+XMP1a xmp1_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA, 1 uA a finger in every pMOS mirror, lvt so that the stacks fit in 1.62 V
+XMP1b nb pb xmp1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMP2a xmp2_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; diode, 1:1 with XMP1
+XMP2b pb pb xmp2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMN1b nb nb xmn1_mid VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=4 ad=46.4 as=46.4 pd=322.3 ps=322.3 ; top, wide so that XMN2b's drain swing stays off the bottom pair
+XMN1a xmn1_mid nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; diode, wide for weak inversion
+XMN2b pb nb xmn2_mid VSS sky130_fd_pr__nfet_01v8 w=1280 l=1 nf=32 ad=371.2 as=371.2 pd=2579 ps=2579 ; top, 8 times XMN1b
+XMN2a xmn2_mid nb ns VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6 ; 8 times XMN1a, dVgs near 70 mV at 27 C
+XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.12 ; about 8.2 kohm, sets the 10 uA core current
 Cwire_pb pb VSS 5f ; wire load, estimate
 Cwire_nb nb VSS 5f ; wire load, estimate
 
@@ -14,72 +22,107 @@ Cwire_nb nb VSS 5f ; wire load, estimate
 * The injector is kept on its own line so that a fault bench can open it by renaming pb there.
 XMstartup_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, two long devices in series keep it near 0.5 uA
 XMstartup_pull2 st VSS pull VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the pull-up
-XMstartup_sense st nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; same as XMN1, sinks far more than the pull-up once the core runs
+XMstartup_sense st nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; as XMN1a, sinks far more than the pull-up once the core runs
 XMstartup_inject pb st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only has to pull pb below VDD by a pMOS threshold
 
-* core copies
-XMPc nc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA for the nMOS diode
-XMNc nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 1 uA a finger in every nMOS mirror
+* core copy for the nMOS side
+XMPca xmpc_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA for the nMOS diode
+XMPcb nc pb xmpc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMNcb nc nc xmnc_mid VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; top of the self-cascode, 32 times the bottom's aspect
+XMNca xmnc_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; diode, 1 uA a finger in every nMOS mirror
 Cwire_nc nc VSS 5f ; wire load, estimate
 
 * I2 = Vgs / R2
-XMPb ds pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:20, 0.5 uA keeps XMsense deep in weak inversion
+XMPba xmpb_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a finger, 0.5 uA keeps XMsense deep in weak inversion
+XMPbb ds pb xmpb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; top of the self-cascode
 XMsense ds g2 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; weak inversion, so its Vgs falls about 1 mV/K
 XMfollow pd ds g2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; source follower copies the Vgs onto XR2
-XR2 g2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=190.5 ; 44 kohm, sized so that I2 equals the core current at 27 C
-XMPd pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; I2 diode, 1 uA a finger like XMP2
+XR2 g2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=197 ; 44 kohm, sized so that I2 equals the core current at 27 C
+XMPda xmpd_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; I2 diode, 1 uA a finger
+XMPdb pd pd xmpd_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 Cwire_ds ds VSS 5f ; wire load, estimate
 Cwire_pd pd VSS 5f ; wire load, estimate
 
 * code pull-downs and inverters
-XMpull0 TRIM0 nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; open pin reads 0, 0.4 to 0.75 uA over the corners
+XMpull0b TRIM0 nc pull0_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; top of the self-cascode
+XMpull0a pull0_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half a finger, an open pin reads 0
 XMinvn0 trim0_n TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMinvp0 trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
-XMpull1 TRIM1 nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; open pin reads 0, 0.4 to 0.75 uA over the corners
+XMpull1b TRIM1 nc pull1_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; top of the self-cascode
+XMpull1a pull1_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half a finger, an open pin reads 0
 XMinvn1 trim1_n TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMinvp1 trim1_n TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
-XMpull2 TRIM2 nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; open pin reads 0, 0.4 to 0.75 uA over the corners
+XMpull2b TRIM2 nc pull2_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; top of the self-cascode
+XMpull2a pull2_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half a finger, an open pin reads 0
 XMinvn2 trim2_n TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMinvp2 trim2_n TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
 XMinvn_tsel tsel_n TSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMinvp_tsel tsel_n TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
 
 * slope DAC, summed at pq
-* Every branch adds core current and takes away as much I2, so the 27 C current stays put while
-* the slope moves. TRIM2 is inverted, which turns the two's complement code into 0 to 7 steps
-* above code 100. One step is 6 fingers (6 uA) in XMsink0 and XMsource0, twice that in bit 1 and
-* four times in bit 2. XMsource sets the slope at code 100, and XMsink is 5 fingers more so that
-* pq carries 5 uA at 27 C. Sizes stay literal because a .param used in a kit device's w or nf
-* shifts its threshold in ngspice.
-XMsink sink nc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 ; core current, 8 uA
-XMsink_sw pq VDD sink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64 ; always on, same drop as the switched sinks
-XMsource source pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; I2, 3 uA
-XMsource_sw pq VSS source VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 ; always on, same drop as the switched sources
-XMsink0 sink0 nc VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 ; one step of core current
-XMsink0_sw pq TRIM0 sink0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=6 ad=0.87 as=0.87 pd=9.48 ps=9.48 ; on while TRIM0 is high
-XMsource0 source0 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; one step of I2
-XMsource0_sw pq trim0_n source0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 ; on while trim0_n is low
-XMsink1 sink1 nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96 ; 2 steps of core current
-XMsink1_sw pq TRIM1 sink1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=12 ad=1.74 as=1.74 pd=18.96 ps=18.96 ; on while TRIM1 is high
-XMsource1 source1 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96 ; 2 steps of I2
-XMsource1_sw pq trim1_n source1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96 ; on while trim1_n is low
-XMsink2 sink2 nc VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 ; 4 steps of core current
-XMsink2_sw pq trim2_n sink2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=24 ad=3.48 as=3.48 pd=37.92 ps=37.92 ; on while trim2_n is high
-XMsource2 source2 pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92 ; 4 steps of I2
-XMsource2_sw pq TRIM2 source2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 ; on while TRIM2 is low
-XMPq pq pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 5 uA at 27 C, clips to zero when the sources win in the cold
+* Code 100 is the base: XMsink sinks 29 fingers of core current and XMsource gives back 23 of I2,
+* so pq carries 6 uA at 27 C. Each code step adds 8 fingers to both sides (bit 0 8, bit 1 16, bit 2
+* inverted 32), which keeps pq at 27 C and adds about 0.15 %/K. The step is set by the ratio of the
+* switched fingers to XMPq's 6, and the centre by the base: one finger more in both XMsink and
+* XMsource moves every code by about +0.02 %/K. TRIM2 is inverted so that every bit steers the same way.
+XMsinkb sink nc xmsink_mid VSS sky130_fd_pr__nfet_01v8 w=232 l=1 nf=29 ad=67.28 as=67.28 pd=480.8 ps=480.8 ; top of the self-cascode, 32 times the bottom's aspect
+XMsinka xmsink_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=4 nf=29 ad=8.41 as=8.41 pd=74.82 ps=74.82 ; 29 fingers of core current at code 100
+XMsink_sw sinksum VDD sink VSS sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 ; always on, same drop as the switched sinks
+XMsourcea xmsource_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46 l=4 nf=23 ad=13.34 as=13.34 pd=105.3 ps=105.3 ; 23 fingers of I2 at code 100
+XMsourceb source pd xmsource_mid VDD sky130_fd_pr__pfet_01v8_lvt w=368 l=0.35 nf=23 ad=106.7 as=106.7 pd=749.3 ps=749.3 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource_sw pq VSS source VDD sky130_fd_pr__pfet_01v8_lvt w=23 l=0.35 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; always on, same drop as the switched sources
+XMsink0b sink0 nc xmsink0_mid VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6 ; top of the self-cascode, 32 times the bottom's aspect
+XMsink0a xmsink0_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 ; 8 fingers of core current
+XMsink0_sw sinksum TRIM0 sink0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
+XMsource0a xmsource0_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; 8 fingers of I2
+XMsource0b source0 pd xmsource0_mid VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=8 ad=37.12 as=37.12 pd=260.6 ps=260.6 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource0_sw pq trim0_n source0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; switch, 1 um a finger
+XMsink1b sink1 nc xmsink1_mid VSS sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3 ; top of the self-cascode, 32 times the bottom's aspect
+XMsink1a xmsink1_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 ; 16 fingers of core current
+XMsink1_sw sinksum TRIM1 sink1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
+XMsource1a xmsource1_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 ; 16 fingers of I2
+XMsource1b source1 pd xmsource1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=16 ad=74.24 as=74.24 pd=521.3 ps=521.3 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource1_sw pq trim1_n source1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; switch, 1 um a finger
+XMsink2b sink2 nc xmsink2_mid VSS sky130_fd_pr__nfet_01v8 w=256 l=1 nf=32 ad=74.24 as=74.24 pd=530.6 ps=530.6 ; top of the self-cascode, 32 times the bottom's aspect
+XMsink2a xmsink2_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 ; 32 fingers of core current
+XMsink2_sw sinksum trim2_n sink2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
+XMsource2a xmsource2_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6 ; 32 fingers of I2
+XMsource2b source2 pd xmsource2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=512 l=0.35 nf=32 ad=148.5 as=148.5 pd=1043 ps=1043 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource2_sw pq TRIM2 source2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; switch, 1 um a finger
+XMsink_cas pq vcn sinksum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; cascode of every sink, so that pq can follow VDD
+XMPcn_a xmpcn_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA for the cascode bias
+XMPcn_b vcn pb xmpcn_mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; top of the self-cascode
+XMNcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, its Vgs less the cascode's leaves the sinks 0.3 to 0.6 V
+XMPqa xmpq_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; diode, 6 uA at 27 C, clips to zero when the sources win in the cold
+XMPqb pq pq xmpq_mid VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 Cwire_pq pq VSS 5f ; wire load, estimate
 
+* output reference
+* The outputs hang on po, not on the core's own pb, so that their gate area stays out of the loop.
+XMNob no_cas nc xmno_mid VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; top of the self-cascode, 32 times the bottom's aspect
+XMNoa xmno_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 10 uA of core current for po
+XMNo_cas po vcn no_cas VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, po follows VDD
+XMPoa xmpo_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; diode, 10 uA
+XMPob po po xmpo_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+Cwire_po po VSS 5f ; wire load, estimate
+
 * outputs
-XMlna_floor IB_LNA pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=162 l=2 nf=81 ad=46.98 as=46.98 pd=370.98 ps=370.98 ; 81 uA floor, 81 fingers of the core current
-XMlna_steer IB_LNA pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=2 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02 ; 19 uA at 27 C, 19 fingers of pq
-XMbuf_floor IB_BUF pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=162 l=2 nf=81 ad=46.98 as=46.98 pd=370.98 ps=370.98 ; as for IB_LNA
-XMbuf_steer IB_BUF pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=2 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02 ; as for IB_LNA
-XMdet det pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
+XMlna_floora lna_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=156 l=4 nf=78 ad=45.24 as=45.24 pd=357.2 ps=357.2 ; 78 uA floor, free of the code
+XMlna_floorb IB_LNA po lna_floor_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1248 l=0.35 nf=78 ad=361.9 as=361.9 pd=2541 ps=2541 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMlna_steera lna_steer_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 uA at 27 C, 22 fingers against XMPq's 6
+XMlna_steerb IB_LNA pq lna_steer_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMbuf_floora buf_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=156 l=4 nf=78 ad=45.24 as=45.24 pd=357.2 ps=357.2 ; 78 uA floor, free of the code
+XMbuf_floorb IB_BUF po buf_floor_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1248 l=0.35 nf=78 ad=361.9 as=361.9 pd=2541 ps=2541 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMbuf_steera buf_steer_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 uA at 27 C, 22 fingers against XMPq's 6
+XMbuf_steerb IB_BUF pq buf_steer_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMcasa xmcas_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA for the LNA's cascode gate stack, free of the code
+XMcasb IB_CAS po xmcas_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMdeta xmdet_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
+XMdetb det po xmdet_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMdet_swn det TSEL IB_DET VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=1, lvt passes the pin near 0.9 V at 1.62 V
 XMdet_swp IB_DET tsel_n det VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; standard Vt so that it leaks under 1 nA when off
-XMcas IB_CAS pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA for the LNA's cascode gate stack, free of the code
-XMtest test pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
+XMtesta xmtest_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
+XMtestb test po xmtest_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMtest_swn test tsel_n IB_TEST VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=0, as for XMdet_swn
 XMtest_swp IB_TEST TSEL test VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as for XMdet_swp
 .ends bukaro_ptat

@@ -1,49 +1,66 @@
-* Bukaro PTAT: start-up on a 10 us supply ramp
-
-.lib corners.lib tt
+* Bukaro PTAT: start-up of the block alone on a 10 us supply ramp
 .include ../../blocks/bukaro_ptat.spice
-.temp 27
 
-.param vsup=1.8 code2=0 code1=0 code0=0 tsel=0
-Vdd vdd 0 pwl 0 0 10u {vsup}
-Btrim2 trim2 0 v={code2}*v(vdd)
-Btrim1 trim1 0 v={code1}*v(vdd)
-Btrim0 trim0 0 v={code0}*v(vdd)
-Btsel tsel 0 v={tsel}*v(vdd)
-Xptat vdd 0 trim2 trim1 trim0 tsel lna buf det test bukaro_ptat
+* ramp = 0 holds the supply for the operating point that the ramp must reach
+.param ramp = 0
+Vsup vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd} 30u {vdd})
+Vbit2 bit2 0 0
+Vbit1 bit1 0 0
+Vbit0 bit0 0 0
+Btrim2 trim2 0 v=v(bit2)*v(vdd)
+Btrim1 trim1 0 v=v(bit1)*v(vdd)
+Btrim0 trim0 0 v=v(bit0)*v(vdd)
+Xptat vdd 0 trim2 trim1 trim0 0 lna buf det test cas bukaro_ptat
 
-* loads, with the bias decoupling that the LNA and buffer cells put on their pins
+* loads: diodes with the decoupling that the LNA and buffer put on their pins
 Vmeas_lna lna lna_load 0
-XMlna_load lna_load lna_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlna_load lna_load lna_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 ad=2 as=2.32 pd=9 ps=9.2
 Clna_load lna_load 0 10p
 Vmeas_buf buf buf_load 0
 XMbuf_load buf_load buf_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbuf_load buf_load 0 1p
-Vmeas_det det det_load 0
-XMdet_load det_load det_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Vmeas_cas cas cas_load 0
+XMcas_load cas_low cas_low 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRcas_load cas_load cas_low 0 sky130_fd_pr__res_high_po w=0.35 l=33
+Ccas_load cas_load 0 5p
 Vtest test 0 0.9
 
 .control
 set num_threads=1
-tran 10n 40u uic
-let ilna = i(vmeas_lna)
-let ibuf = i(vmeas_buf)
-let idet = i(vmeas_det)
-let itest = i(vtest)
-wrdata ramp.txt ilna ibuf idet itest
-
-* settling to 1 % of the value at 40 us; -1 means the measurement failed
-let lna_us = -1
-let buf_us = -1
-let out_us = -1
-meas tran lna_end find ilna at=40u
-meas tran buf_end find ibuf at=40u
-let lna_err = abs(ilna/lna_end - 1)
-let buf_err = abs(ibuf/buf_end - 1)
-meas tran lna_s when lna_err=0.01 fall=last
-meas tran buf_s when buf_err=0.01 fall=last
-let lna_us = lna_s*1e6
-let buf_us = buf_s*1e6
-echo "settle_us lna $&lna_us buf $&buf_us end_ua lna $&lna_end buf $&buf_end"
+foreach code 000 011
+  let bits = $code
+  let b1 = floor(bits/10)
+  let b0 = bits - 10*b1
+  alter vbit1 dc = $&b1
+  alter vbit0 dc = $&b0
+  alterparam ramp = 0
+  reset
+  op
+  let lna_op = i(vmeas_lna)
+  let test_op = i(vtest)
+  let cas_op = i(vmeas_cas)
+  set lna_op = $&lna_op
+  set test_op = $&test_op
+  set cas_op = $&cas_op
+  alterparam ramp = 1
+  reset
+  tran 10n 30u 0 10n
+  let lna_band = abs(i(vmeas_lna)/$lna_op - 1) - 0.01
+  let test_band = abs(i(vtest)/$test_op - 1) - 0.01
+  let cas_band = abs(i(vmeas_cas)/$cas_op - 1) - 0.01
+  meas tran lna_at when lna_band=0 cross=last
+  meas tran test_at when test_band=0 cross=last
+  meas tran cas_at when cas_band=0 cross=last
+  let start_us = (max(max(lna_at, test_at), cas_at) - 10u)*1e6
+  if start_us < 0
+    let start_us = 0
+  end
+  * a current that ends away from its operating point never started
+  let lna_end = i(vmeas_lna)[length(lna_band) - 1]
+  if abs(lna_end/$lna_op - 1) > 0.01
+    let start_us = 99
+  end
+  echo "start_us_$code = $&start_us"
+end
 .endc
 .end
