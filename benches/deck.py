@@ -1,4 +1,5 @@
 """Whole-front-end decks for command benches and table generators, with the project's includes inlined."""
+import os
 import re
 from pathlib import Path
 
@@ -41,24 +42,32 @@ def trim_pick():
     return inline(BENCHES / "trim_pick.inc")
 
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
+def kit():
+    """The kit's combined models under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the SKY130 models cannot be found")
+    return f"{root}/sky130A/libs.tech/combined"
+
+
 PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
 
 
 def models(fet, res="nom", cap=None, mismatch=False, seed=1):
     """Kit model lines for a transistor corner with the passives moved on their own."""
     cap = cap or res
+    combined = kit()
     return "\n".join([
         f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
         ".param process_mc_factor=1", ".param mismatch_factor=1",
-        f".include {KIT}/continuous/parameters_fet_{fet}.spice",
-        f".include {KIT}/continuous/parameters_res_{res}.spice",
-        f".include {KIT}/continuous/parameters_cap_{cap}.spice",
-        *(f".include {KIT}/continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
-        f".include {KIT}/corners/{fet}.spice",
-        f".include {KIT}/corners/{fet}/specialized_cells.spice",
-        f".include {KIT}/rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}.spice",
-        f".include {KIT}/rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}__lin.spice",
+        f".include {combined}/continuous/parameters_fet_{fet}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
+        *(f".include {combined}/continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f".include {combined}/corners/{fet}.spice",
+        f".include {combined}/corners/{fet}/specialized_cells.spice",
+        f".include {combined}/rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}.spice",
+        f".include {combined}/rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}__lin.spice",
         f".option seed={seed}",
     ])
 

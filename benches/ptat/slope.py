@@ -1,118 +1,98 @@
 #!/usr/bin/env python3
-"""Temperature sweep of IB_LNA at three slope codes and every corner of corners.lib."""
+"""make slope: IB_LNA's slope, 27 C current and -40 C floor per code, at the sign-off corners and the crossings."""
 
-import argparse
 import concurrent.futures
-import pathlib
 import re
 import subprocess
 import sys
+from pathlib import Path
 
-import numpy as np
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "ptat"
-CORNERS = ["tt", "ss", "ff", "ss_rlow", "ff_rhigh", "ss_rhigh", "ff_rlow"]
-CODES = ["100", "000", "011"]
-CODE_VALUE = {"100": -4, "101": -3, "110": -2, "111": -1, "000": 0, "001": 1, "010": 2, "011": 3}
+from benches import deck  # noqa: E402
+
+# Sign-off corners run through signoff sim. ss_cold repeats ss_hot here, since the deck sweeps
+# the temperature itself.
+SIGNOFF_CORNERS = ["tt", "ss_hot", "ff_cold"]
+
+# Crossings that no configured corner covers: transistor corner, passives, supply
+CROSSINGS = {
+    "ss_rlow": ("ss", "low", 1.8),
+    "ff_rhigh": ("ff", "high", 1.8),
+    "ss_rnom": ("ss", "nom", 1.8),
+    "ff_rnom": ("ff", "nom", 1.8),
+}
+CODES = ["100", "101", "110", "111", "000", "001", "010", "011"]
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+RUNS = ROOT / "build" / "slope"
 
 
-class MeasureError(Exception):
+class SlopeError(Exception):
     pass
 
 
-def write_deck(corner, codes, folder):
-    deck = (BENCH / "sweep.sp").read_text()
-    deck = re.sub(r"^\.lib corners\.lib tt$", f".lib {BENCH / 'corners.lib'} {corner}", deck, flags=re.M)
-    deck = deck.replace(".include ../../blocks/", f".include {ROOT / 'blocks'}/")
-    deck, count = re.subn(r"^foreach code .*$", "foreach code " + " ".join(codes), deck, flags=re.M)
-    if count != 1 or str(BENCH / "corners.lib") not in deck:
-        raise MeasureError("sweep.sp no longer has the lines this script rewrites")
+def figures(log, where):
+    found = {name: float(value) for name, value in FIGURE.findall(log)}
+    wanted = ["core_ua", "core_slope_pct_per_k", "i2_ua", "i2_slope_pct_per_k", "spread_27c_pct", "least_cold_ratio"]
+    wanted += [f"{kind}_{code}" for code in CODES for kind in ("lna_ua_27c", "slope_pct_per_k", "cold_ratio")]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SlopeError(f"{where}: the sweep printed no {', '.join(missing[:3])}")
+    return found
+
+
+def signoff_corner(corner):
+    done = subprocess.run(["signoff", "sim", "signoff/bukaro.toml", "ptat_sweep", "--corner", corner],
+                          cwd=ROOT, capture_output=True, text=True)
+    log_path = ROOT / "build" / "signoff" / "bukaro.sim.ptat_sweep" / "spec" / "ptat_sweep" / corner / "run.log"
+    if done.returncode != 0 or not log_path.exists():
+        raise SlopeError(f"{corner}: signoff sim failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return figures(log_path.read_text(), corner)
+
+
+def crossing(name):
+    fet, passives, supply = CROSSINGS[name]
+    body = (ROOT / "benches" / "ptat" / "sweep.sp").read_text().splitlines()
+    body = [line for line in body[1:] if not line.startswith(".include")]
+    text = "\n".join([f"* sweep at {name}", deck.models(fet, passives), f".param vdd={supply}", ".temp 27",
+                      deck.inline(ROOT / "blocks" / "bukaro_ptat.spice"), *body]) + "\n"
+    folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "sweep.sp").write_text(deck)
-
-
-def run_corner(corner, codes):
-    folder = ROOT / "build" / "slope" / corner
-    for old in folder.glob("sweep_*.txt"):
-        old.unlink()
-    write_deck(corner, codes, folder)
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"{corner}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-    if re.search(r"^\s*error", result.stdout + result.stderr, flags=re.I | re.M):
-        raise MeasureError(f"{corner}: ngspice reported an error, see {folder / 'ngspice.log'}")
-    rows = {}
-    core = re.search(r"^core_ua (\S+) slope_pct_per_k (\S+) cold_ratio \S+ i2_ua (\S+) slope_pct_per_k (\S+)", result.stdout, flags=re.M)
-    if not core:
-        raise MeasureError(f"{corner}: the core line is missing, see {folder / 'ngspice.log'}")
-    rows["core"] = [float(value) for value in core.groups()]
-    for code in codes:
-        rows[code] = measure(folder / f"sweep_{code}.txt", corner, code)
-    return corner, rows
-
-
-def current_at(temp, current, target, where):
-    hits = np.flatnonzero(np.isclose(temp, target, atol=1e-6))
-    if len(hits) != 1:
-        raise MeasureError(f"{where}: no sweep point at {target} C")
-    value = current[hits[0]]
-    if not np.isfinite(value) or value <= 0:
-        raise MeasureError(f"{where}: current at {target} C is {value}")
-    return value
-
-
-def measure(path, corner, code):
-    where = f"{corner} code {code}"
-    if not path.exists():
-        raise MeasureError(f"{where}: {path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 3 or data.shape[1] < 2:
-        raise MeasureError(f"{where}: {path.name} is empty")
-    temp, lna = data[:, 0], data[:, 1]
-    i27 = current_at(temp, lna, 27, where)
-    slope = (current_at(temp, lna, 28, where) - current_at(temp, lna, 26, where)) / 2 / i27 * 100
-    cold = current_at(temp, lna, -40, where) / i27
-    hot = current_at(temp, lna, 85, where) / i27
-    if lna.min() < 1e-6:
-        raise MeasureError(f"{where}: IB_LNA fell to {lna.min():.3g} A in the sweep, the core is off")
-    return {"i27": i27 * 1e6, "slope": slope, "cold": cold, "hot": hot}
+    (folder / "sweep.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*error", log, flags=re.I | re.M):
+        raise SlopeError(f"{name}: ngspice failed, see {folder / 'ngspice.log'}")
+    return figures(log, name)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
-    parser.add_argument("--all-codes", action="store_true", help="sweep all 8 codes, not just 100 000 011")
-    args = parser.parse_args()
-    codes = list(CODE_VALUE) if args.all_codes else CODES
-
     results = {}
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            for corner, rows in pool.map(lambda c: run_corner(c, codes), args.corners):
-                results[corner] = rows
-    except (MeasureError, OSError, ValueError) as error:
+        for corner in SIGNOFF_CORNERS:
+            results[corner] = signoff_corner(corner)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            for name, found in zip(CROSSINGS, pool.map(crossing, CROSSINGS)):
+                results[name] = found
+    except (SlopeError, OSError, RuntimeError) as error:
         print(f"make slope: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'corner':9s} {'code':>4s} {'k':>3s} {'I27 uA':>8s} {'slope %/K':>10s} {'-40/27':>7s} {'85/27':>7s}")
-    spreads = {}
-    for corner in args.corners:
-        rows = results[corner]
-        for code in codes:
-            row = rows[code]
-            print(f"{corner:9s} {code:>4s} {CODE_VALUE[code]:>3d} {row['i27']:8.2f} {row['slope']:10.3f} "
-                  f"{row['cold']:7.3f} {row['hot']:7.3f}")
-        currents = np.array([rows[code]["i27"] for code in codes])
-        spreads[corner] = (currents.max() - currents.min()) / currents.mean() * 100
+    print("IB_LNA per code (schematic): 27 C current in uA, slope at 27 C in %/K, -40 C over 27 C")
+    print(f"{'corner':9s} " + " ".join(f"{code:>17s}" for code in CODES))
+    for name, found in results.items():
+        cells = [f"{found[f'lna_ua_27c_{code}']:6.1f} {found[f'slope_pct_per_k_{code}']:5.2f} {found[f'cold_ratio_{code}']:4.2f}"
+                 for code in CODES]
+        print(f"{name:9s} " + " ".join(f"{cell:>17s}" for cell in cells))
     print()
-    print(f"{'corner':9s} {'spread %':>8s} {'core uA':>8s} {'core %/K':>9s} {'I2 uA':>6s} {'I2 %/K':>7s}")
-    for corner in args.corners:
-        core_ua, core_slope, i2_ua, i2_slope = results[corner]["core"]
-        print(f"{corner:9s} {spreads[corner]:8.2f} {core_ua:8.2f} {core_slope:9.3f} {i2_ua:6.2f} {i2_slope:7.3f}")
-    print("spread: of the 27 C IB_LNA across the codes above; core and I2 at 27 C")
+    print(f"{'corner':9s} {'spread %':>8s} {'least cold':>10s} {'core uA':>8s} {'core %/K':>9s} {'I2 uA':>6s} {'I2 %/K':>7s}")
+    for name, found in results.items():
+        print(f"{name:9s} {found['spread_27c_pct']:8.2f} {found['least_cold_ratio']:10.3f} {found['core_ua']:8.2f} "
+              f"{found['core_slope_pct_per_k']:9.3f} {found['i2_ua']:6.2f} {found['i2_slope_pct_per_k']:7.3f}")
+    print("tt, ss_hot and ff_cold at their own supplies through signoff sim; the crossings at 1.8 V from $PDK_ROOT")
     return 0
 
 
