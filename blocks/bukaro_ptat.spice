@@ -10,11 +10,11 @@ XMP1a xmp1_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5
 XMP1b nb pb xmp1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMP2a xmp2_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; diode, 1:1 with XMP1
 XMP2b pb pb xmp2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMN1b nb nb xmn1_mid VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=4 ad=46.4 as=46.4 pd=322.3 ps=322.3 ; top, wide so that XMN2b's drain swing stays off the bottom pair
-XMN1a xmn1_mid nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; diode, wide for weak inversion
-XMN2b pb nb xmn2_mid VSS sky130_fd_pr__nfet_01v8 w=1280 l=1 nf=32 ad=371.2 as=371.2 pd=2579 ps=2579 ; top, 8 times XMN1b
-XMN2a xmn2_mid nb ns VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6 ; 8 times XMN1a, dVgs near 70 mV at 27 C
-XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.12 ; about 8.2 kohm, sets the 10 uA core current
+XMN1b nb nb xmn1_mid VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=4 ad=46.4 as=46.4 pd=322.3 ps=322.3 ; top of the self-cascode, 32 times the bottom's aspect
+XMN1a xmn1_mid nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; diode, near weak inversion at 10 uA
+XMN2b pb nb xmn2_mid VSS sky130_fd_pr__nfet_01v8 w=1280 l=1 nf=32 ad=371.2 as=371.2 pd=2579 ps=2579 ; top, 8 times XMN1b, keeps pb's swing off XMN2a
+XMN2a xmn2_mid nb ns VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6 ; 8 times XMN1a, dVgs near 83 mV at 27 C
+XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.12 ; near 8.3 kohm, sets the 10 uA core current
 Cwire_pb pb VSS 5f ; wire load, estimate
 Cwire_nb nb VSS 5f ; wire load, estimate
 
@@ -37,7 +37,7 @@ XMPba xmpb_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.
 XMPbb ds pb xmpb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; top of the self-cascode
 XMsense ds g2 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; weak inversion, so its Vgs falls about 1 mV/K
 XMfollow pd ds g2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; source follower copies the Vgs onto XR2
-XR2 g2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=197 ; 44 kohm, sized so that I2 equals the core current at 27 C
+XR2 g2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=197 ; near 45 kohm, sized so that pq carries 6 uA at 27 C at every code
 XMPda xmpd_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; I2 diode, 1 uA a finger
 XMPdb pd pd xmpd_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 Cwire_ds ds VSS 5f ; wire load, estimate
@@ -92,7 +92,7 @@ XMsource2_sw pq TRIM2 source2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 a
 XMsink_cas pq vcn sinksum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; cascode of every sink, so that pq can follow VDD
 XMPcn_a xmpcn_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA for the cascode bias
 XMPcn_b vcn pb xmpcn_mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; top of the self-cascode
-XMNcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, its Vgs less the cascode's leaves the sinks 0.3 to 0.6 V
+XMNcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, leaves the sinks 0.19 to 0.30 V, as much as pq allows at ss, 85 C, code 011
 XMPqa xmpq_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; diode, 6 uA at 27 C, clips to zero when the sources win in the cold
 XMPqb pq pq xmpq_mid VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 Cwire_pq pq VSS 5f ; wire load, estimate
@@ -101,7 +101,7 @@ Cwire_pq pq VSS 5f ; wire load, estimate
 * The outputs hang on po, not on the core's own pb, so that their gate area stays out of the loop.
 XMNob no_cas nc xmno_mid VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; top of the self-cascode, 32 times the bottom's aspect
 XMNoa xmno_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 10 uA of core current for po
-XMNo_cas po vcn no_cas VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, po follows VDD
+XMNo_cas po vcn no_cas VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, since po follows VDD
 XMPoa xmpo_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; diode, 10 uA
 XMPob po po xmpo_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 Cwire_po po VSS 5f ; wire load, estimate
