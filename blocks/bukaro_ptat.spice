@@ -60,35 +60,35 @@ XMinvn_tsel tsel_n TSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 XMinvp_tsel tsel_n TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
 
 * slope DAC, summed at pq
-* Code 100 is the base: XMsink sinks 29 fingers of core current and XMsource gives back 23 of I2,
-* so pq carries 6 uA at 27 C. Each code step adds 8 fingers to both sides (bit 0 8, bit 1 16, bit 2
-* inverted 32), which keeps pq at 27 C and adds about 0.15 %/K. The step is set by the ratio of the
+* Code 100 is the base: XMsink sinks 37 fingers of core current and XMsource gives back 31 of I2,
+* so pq carries 6 uA at 27 C. Each code step adds 11 fingers to both sides (bit 0 11, bit 1 22, bit 2
+* inverted 44), which keeps pq at 27 C and adds about 0.15 %/K. The step is set by the ratio of the
 * switched fingers to XMPq's 6, and the centre by the base: one finger more in both XMsink and
 * XMsource moves every code by about +0.02 %/K. TRIM2 is inverted so that every bit steers the same way.
-XMsinkb sink nc xmsink_mid VSS sky130_fd_pr__nfet_01v8 w=232 l=1 nf=29 ad=67.28 as=67.28 pd=480.8 ps=480.8 ; top of the self-cascode, 32 times the bottom's aspect
-XMsinka xmsink_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=4 nf=29 ad=8.41 as=8.41 pd=74.82 ps=74.82 ; 29 fingers of core current at code 100
-XMsink_sw sinksum VDD sink VSS sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 ; always on, same drop as the switched sinks
-XMsourcea xmsource_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46 l=4 nf=23 ad=13.34 as=13.34 pd=105.3 ps=105.3 ; 23 fingers of I2 at code 100
-XMsourceb source pd xmsource_mid VDD sky130_fd_pr__pfet_01v8_lvt w=368 l=0.35 nf=23 ad=106.7 as=106.7 pd=749.3 ps=749.3 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMsource_sw pq VSS source VDD sky130_fd_pr__pfet_01v8_lvt w=23 l=0.35 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 ; always on, same drop as the switched sources
-XMsink0b sink0 nc xmsink0_mid VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6 ; top of the self-cascode, 32 times the bottom's aspect
-XMsink0a xmsink0_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 ; 8 fingers of core current
-XMsink0_sw sinksum TRIM0 sink0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
-XMsource0a xmsource0_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; 8 fingers of I2
-XMsource0b source0 pd xmsource0_mid VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=8 ad=37.12 as=37.12 pd=260.6 ps=260.6 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMsource0_sw pq trim0_n source0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; switch, 1 um a finger
-XMsink1b sink1 nc xmsink1_mid VSS sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3 ; top of the self-cascode, 32 times the bottom's aspect
-XMsink1a xmsink1_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 ; 16 fingers of core current
-XMsink1_sw sinksum TRIM1 sink1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
-XMsource1a xmsource1_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 ; 16 fingers of I2
-XMsource1b source1 pd xmsource1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=16 ad=74.24 as=74.24 pd=521.3 ps=521.3 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMsource1_sw pq trim1_n source1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; switch, 1 um a finger
-XMsink2b sink2 nc xmsink2_mid VSS sky130_fd_pr__nfet_01v8 w=256 l=1 nf=32 ad=74.24 as=74.24 pd=530.6 ps=530.6 ; top of the self-cascode, 32 times the bottom's aspect
-XMsink2a xmsink2_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 ; 32 fingers of core current
-XMsink2_sw sinksum trim2_n sink2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
-XMsource2a xmsource2_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6 ; 32 fingers of I2
-XMsource2b source2 pd xmsource2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=512 l=0.35 nf=32 ad=148.5 as=148.5 pd=1043 ps=1043 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMsource2_sw pq TRIM2 source2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; switch, 1 um a finger
+XMsinkb sink nc xmsink_mid VSS sky130_fd_pr__nfet_01v8 w=296 l=1 nf=37 ad=85.84 as=85.84 pd=613.5 ps=613.5 ; top of the self-cascode, 32 times the bottom's aspect
+XMsinka xmsink_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=37 l=4 nf=37 ad=10.73 as=10.73 pd=95.46 ps=95.46 ; 37 fingers of core current at code 100
+XMsink_sw sinksum VDD sink VSS sky130_fd_pr__nfet_01v8 w=18.5 l=0.15 nf=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 ; always on, same drop as the switched sinks
+XMsourcea xmsource_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=62 l=4 nf=31 ad=17.98 as=17.98 pd=142 ps=142 ; 31 fingers of I2 at code 100
+XMsourceb source pd xmsource_mid VDD sky130_fd_pr__pfet_01v8_lvt w=496 l=0.35 nf=31 ad=143.8 as=143.8 pd=1010 ps=1010 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource_sw pq VSS source VDD sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=1 ad=8.99 as=8.99 pd=62.58 ps=62.58 ; always on, same drop as the switched sources
+XMsink0b sink0 nc xmsink0_mid VSS sky130_fd_pr__nfet_01v8 w=88 l=1 nf=11 ad=25.52 as=25.52 pd=182.4 ps=182.4 ; top of the self-cascode, 32 times the bottom's aspect
+XMsink0a xmsink0_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=4 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38 ; 11 fingers of core current
+XMsink0_sw sinksum TRIM0 sink0 VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
+XMsource0a xmsource0_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=4 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38 ; 11 fingers of I2
+XMsource0b source0 pd xmsource0_mid VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.35 nf=11 ad=51.04 as=51.04 pd=358.4 ps=358.4 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource0_sw pq trim0_n source0 VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; switch, 1 um a finger
+XMsink1b sink1 nc xmsink1_mid VSS sky130_fd_pr__nfet_01v8 w=176 l=1 nf=22 ad=51.04 as=51.04 pd=364.8 ps=364.8 ; top of the self-cascode, 32 times the bottom's aspect
+XMsink1a xmsink1_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=4 nf=22 ad=6.38 as=6.38 pd=56.76 ps=56.76 ; 22 fingers of core current
+XMsink1_sw sinksum TRIM1 sink1 VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
+XMsource1a xmsource1_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 fingers of I2
+XMsource1b source1 pd xmsource1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource1_sw pq trim1_n source1 VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; switch, 1 um a finger
+XMsink2b sink2 nc xmsink2_mid VSS sky130_fd_pr__nfet_01v8 w=352 l=1 nf=44 ad=102.1 as=102.1 pd=729.5 ps=729.5 ; top of the self-cascode, 32 times the bottom's aspect
+XMsink2a xmsink2_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=4 nf=44 ad=12.76 as=12.76 pd=113.5 ps=113.5 ; 44 fingers of core current
+XMsink2_sw sinksum trim2_n sink2 VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
+XMsource2a xmsource2_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=4 nf=44 ad=25.52 as=25.52 pd=201.5 ps=201.5 ; 44 fingers of I2
+XMsource2b source2 pd xmsource2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=704 l=0.35 nf=44 ad=204.2 as=204.2 pd=1434 ps=1434 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource2_sw pq TRIM2 source2 VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; switch, 1 um a finger
 XMsink_cas pq vcn sinksum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; cascode of every sink, so that pq can follow VDD
 XMPcn_a xmpcn_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA for the cascode bias
 XMPcn_b vcn pb xmpcn_mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; top of the self-cascode
@@ -107,14 +107,14 @@ XMPob po po xmpo_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 
 Cwire_po po VSS 5f ; wire load, estimate
 
 * outputs
-XMlna_floora lna_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=156 l=4 nf=78 ad=45.24 as=45.24 pd=357.2 ps=357.2 ; 78 uA floor, free of the code
-XMlna_floorb IB_LNA po lna_floor_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1248 l=0.35 nf=78 ad=361.9 as=361.9 pd=2541 ps=2541 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMlna_steera lna_steer_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 uA at 27 C, 22 fingers against XMPq's 6
-XMlna_steerb IB_LNA pq lna_steer_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMbuf_floora buf_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=156 l=4 nf=78 ad=45.24 as=45.24 pd=357.2 ps=357.2 ; 78 uA floor, free of the code
-XMbuf_floorb IB_BUF po buf_floor_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1248 l=0.35 nf=78 ad=361.9 as=361.9 pd=2541 ps=2541 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-XMbuf_steera buf_steer_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 uA at 27 C, 22 fingers against XMPq's 6
-XMbuf_steerb IB_BUF pq buf_steer_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMlna_floora lna_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=84 ad=48.72 as=48.72 pd=384.7 ps=384.7 ; 84 uA floor, free of the code
+XMlna_floorb IB_LNA po lna_floor_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1344 l=0.35 nf=84 ad=389.8 as=389.8 pd=2737 ps=2737 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMlna_steera lna_steer_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 ; 16 uA at 27 C, 16 fingers against XMPq's 6
+XMlna_steerb IB_LNA pq lna_steer_mid VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=16 ad=74.24 as=74.24 pd=521.3 ps=521.3 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMbuf_floora buf_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=84 ad=48.72 as=48.72 pd=384.7 ps=384.7 ; 84 uA floor, free of the code
+XMbuf_floorb IB_BUF po buf_floor_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1344 l=0.35 nf=84 ad=389.8 as=389.8 pd=2737 ps=2737 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMbuf_steera buf_steer_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 ; 16 uA at 27 C, 16 fingers against XMPq's 6
+XMbuf_steerb IB_BUF pq buf_steer_mid VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=16 ad=74.24 as=74.24 pd=521.3 ps=521.3 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMcasa xmcas_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA for the LNA's cascode gate stack, free of the code
 XMcasb IB_CAS po xmcas_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMdeta xmdet_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA copy of the core, free of the code
