@@ -2,10 +2,10 @@
 .subckt bukaro_ptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST IB_CAS
 
 * core
-* Every device of the loop is a self-cascode: the short, wide top device holds the bottom one's
-* drain still, so the loop barely sees the supply (after the self-cascode reference of "A 130nm
-* CMOS UHF Satellite Receiver Front-End for the Brazilian Environmental Data Collecting System",
-* section 8.1, figure 8.1).
+* Every device of the loop is a self-cascode. The short, wide top device holds the bottom one's
+* drain still, so the loop barely sees the supply. The structure follows figure 8.1 of "A 130nm
+* CMOS UHF Satellite Receiver Front-End for the Brazilian Environmental Data Collecting System"
+* (master's thesis, 2019), section 8.1.
 XMP1a xmp1_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; 10 uA, 1 uA a finger in every pMOS mirror, lvt so that the stacks fit in 1.62 V
 XMP1b nb pb xmp1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMP2a xmp2_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; diode, 1:1 with XMP1
@@ -60,11 +60,11 @@ XMinvn_tsel tsel_n TSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 XMinvp_tsel tsel_n TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
 
 * slope DAC, summed at pq
-* Code 100 is the base: XMsink sinks 37 fingers of core current and XMsource gives back 31 of I2,
-* so pq carries 6 uA at 27 C. Each code step adds 11 fingers to both sides (bit 0 11, bit 1 22, bit 2
-* inverted 44), which keeps pq at 27 C and adds about 0.15 %/K. The step is set by the ratio of the
-* switched fingers to XMPq's 6, and the centre by the base: one finger more in both XMsink and
-* XMsource moves every code by about +0.02 %/K. TRIM2 is inverted so that every bit steers the same way.
+* Code 100 is the base. XMsink sinks 37 fingers of core current and XMsource gives back 31 of I2,
+* so pq carries 6 uA at 27 C. Each code step adds 11 fingers to both sides (11 at bit 0, 22 at
+* bit 1, 44 at the inverted bit 2), which keeps pq where it was at 27 C and adds about 0.15 %/K.
+* One finger more in both XMsink and XMsource moves every code by about +0.014 %/K, and one finger
+* more of step widens each step by as much. TRIM2 is inverted so that every bit steers the same way.
 XMsinkb sink nc xmsink_mid VSS sky130_fd_pr__nfet_01v8 w=296 l=1 nf=37 ad=85.84 as=85.84 pd=613.5 ps=613.5 ; top of the self-cascode, 32 times the bottom's aspect
 XMsinka xmsink_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=37 l=4 nf=37 ad=10.73 as=10.73 pd=95.46 ps=95.46 ; 37 fingers of core current at code 100
 XMsink_sw sinksum VDD sink VSS sky130_fd_pr__nfet_01v8 w=18.5 l=0.15 nf=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 ; always on, same drop as the switched sinks

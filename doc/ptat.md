@@ -1,104 +1,211 @@
 # PTAT bias block (bukaro_ptat)
 
-The block makes a current that rises with temperature at a slope set by a 3-bit code. It feeds
-100 uA to the LNA's bias diode (IB_LNA) and the buffer's sink diode (IB_BUF), and a 10 uA copy of
-its core to the detector (IB_DET) or the tester (IB_TEST). The netlist is
-`blocks/bukaro_ptat.spice`.
+The block makes a current that rises with temperature at a slope set by a 3-bit code. It sources
+100 uA into the LNA's bias diode (IB_LNA) and the buffer's sink diode (IB_BUF), 10 uA into the LNA's
+cascode gate stack (IB_CAS), and a 10 uA copy of its core to the detector (IB_DET, TSEL=1) or the
+tester (IB_TEST, TSEL=0). The netlist is `blocks/bukaro_ptat.spice`.
 
 ## How it works
 
-The core is a self-biased PTAT loop. XMN1 and XMN2 run in weak inversion with a width ratio of 8,
-and the 1:1 pMOS mirror XMP1/XMP2 forces equal currents, so XR1 carries their Vgs difference. That
-gives I_core = 10 uA at 27 C with a slope of +0.23 %/K (the ideal PTAT 0.33 %/K, less moderate
-inversion and the poly's +0.05 %/K).
+### Core
+
+The core is a self-biased PTAT loop in which every device is a self-cascode, the structure of the
+reference in "A 130nm CMOS UHF Satellite Receiver Front-End for the Brazilian Environmental Data
+Collecting System" (master's thesis, 2019), section 8.1 and figure 8.1. Each composite device is a
+long bottom transistor and a short, wide top transistor on the same gate. The top device needs far
+less gate drive than the bottom one, so it holds the bottom device's drain about 0.4 V (pMOS) or
+0.15 V (nMOS) from its source whatever the outer drain does. The composite then behaves like a
+cascoded transistor that needs no bias of its own.
+
+XMN1 and XMN2 (8 times XMN1) run near weak inversion, and the 1:1 pMOS mirror XMP1/XMP2 forces
+equal currents, so XR1 carries their Vgs difference. That gives I_core = 10 uA at 27 C with a slope
+of +0.26 %/K. XR1 is res_high_po, the same poly as XR2, so the resistor corner cancels in the DAC's
+balance and shows in IB_TEST, which is the tester's process reading.
+
+The start-up is a weak pull-up (XMstartup_pull1/2, about 0.5 uA) against XMstartup_sense, which
+shares the gate of XMN1. While the core is off, st is high and XMstartup_inject pulls pb down. Once
+the core runs, XMstartup_sense holds st near 0 V and the injector is off. The injector has its own
+line, so the planted fault `tests/faults/startup_open.patch` can leave it open by renaming its drain.
+
+### I2
 
 A second current I2 = Vgs / R2 falls with temperature. XMsense gets 0.5 uA from the core and sits
 deep in weak inversion, so its Vgs falls about 1 mV/K. The follower XMfollow puts that Vgs on XR2,
-and XMPd carries I2 (10 uA at 27 C, -0.27 %/K). I2 is biased from the running core, so it has no
-zero state of its own. XR1 and XR2 are the same poly (res_high_po, w=1.41), so the resistor corner
-cancels in the ratio of the two currents.
+and the diode XMPd carries I2 (-0.27 %/K). XMsense and XMfollow form the block's second feedback
+loop. XR2 is sized so that pq carries its 6 uA at 27 C at every code, which makes I2 about 1.3 %
+below the core current at tt.
 
-The slope DAC forms (1 + k) I_core - k I2 at node pq. nMOS sinks copy I_core and pMOS sources copy
-I2, and the pq diode takes the difference. Every code step adds 6 uA of I_core and 6 uA of I2, so
-the 27 C current does not move while the slope does. TRIM2 is inverted before it steers, which turns
-the two's complement code into 0 to 7 equal steps above code 100 and makes every branch steer the
-same way. The step is the size of XMsink0/XMsource0 (6 fingers), and the centre is set by XMsource
-and XMsink. The comment above them in the netlist says how to change them.
+### Slope DAC
 
-Each output is two pMOS in parallel. The floor device copies 81 uA of I_core, unsteered. The steer
-device copies 19 uA from pq at 27 C. When I2 wins in the cold, pq clips at zero and the output falls
-back to the floor, so the steep codes steepen the hot side only and every code keeps at least 0.62
-of its 27 C current at -40 C.
+The DAC forms (1 + k) I_core - k I2 at node pq. nMOS sinks copy the core current from nc and pMOS
+sources copy I2 from pd, every finger 1 uA. At code 100 the sinks take 37 fingers and the sources
+give back 31, so the pq diode (XMPq, 6 fingers) carries 6 uA. Each code step switches 11 more
+fingers into both sides, so the 27 C current stays put while the slope rises. TRIM2 is inverted
+before it steers, which turns the two's complement code into 0 to 7 equal steps above code 100 and
+makes every branch steer the same way.
 
-The start-up is a weak pull-up (XMstartup_pull1/2, about 0.5 uA) against XMstartup_sense, a copy of
-XMN1. While the core is off, st is high and XMstartup_inject pulls pb down. Once the core runs,
-XMstartup_sense holds st near 0 V and the injector is off. The injector has its own line, so a fault
-bench can leave it open by renaming its drain (pb) on that line.
+The sinks share one cascode, XMsink_cas, whose gate vcn comes from a long nMOS diode fed with 1 uA
+from the core. pq sits one pMOS Vsg below VDD and follows it, and the cascode keeps the sinks at
+0.19 to 0.30 V whatever pq does. The sources need no cascode of their own, because they see pq
+against VDD, which does not move with the supply. Their self-cascodes give them the same output
+resistance as every other mirror.
+
+pq feeds the steered part of each output. Because pq is a difference of currents 13 to 19 times its
+size (codes 000 to 011), any error in the core or in a mirror comes out that much larger in pq. That is why the
+core and the sinks carry the cascodes.
+
+### Outputs
+
+IB_LNA and IB_BUF are each a floor of 84 fingers, free of the code, and a steered part of 16
+fingers copied from pq (16 uA at 27 C). When I2 wins in the cold, pq clips at zero and the output
+falls back to the floor, so every code keeps at least 0.6 of its 27 C current at -40 C (0.69 at tt,
+0.62 at ff_cold) and the steep codes steepen the hot side only (R7 of the plan's design review).
+
+The floors, IB_CAS, IB_DET and IB_TEST hang on their own reference po, a pMOS diode fed with 10 uA
+from nc through a cascoded nMOS copy. The 198 output fingers therefore load po and not the core's pb,
+which keeps the core loop fast enough for start-up.
 
 IB_DET and IB_TEST pass through transmission gates of an lvt nMOS and a standard pMOS. The lvt nMOS
 passes the low pin at 1.62 V, and the standard pMOS keeps the off leakage under 1 nA. The code pins
-have 0.4 to 0.75 uA pull-downs copied from the core, so an open pin reads 0.
+have 0.32 to 0.54 uA pull-downs copied from nc, so an open pin reads 0.
 
-The pMOS mirrors are pfet_01v8_lvt, because two diodes with the standard pMOS do not fit in 1.62 V.
-Every mirror is built from 1 uA fingers (pMOS w=2 l=2, nMOS w=1 l=2) so that ratios are set by
-finger counts.
+The pMOS devices are pfet_01v8_lvt, because a diode and a self-cascode copy in series do not fit in
+1.62 V with the standard pMOS.
 
 ## Schematic
 
 ```
- VDD ──┬───────────┬───────────┬────────────┬──────────────┬─────────────────────┐
-     XMP1 ─pb─── XMP2(diode)  XMPc         XMPb 0.5 uA    XMPd(diode) ─pd─      XMlna_floor  (pb)
-       │nb         │pb         │nc           │ds            │pd                   XMlna_steer  (pq)
-     XMN1(diode) ─ XMN2       XMNc(diode)   XMsense       XMfollow ─g2─ XR2         │
-       │           │ns         │             │(gate g2)      │                      IB_LNA
-      VSS         XR1         VSS           VSS           (source g2)
-                   │
-                  VSS
- pq: XMPq(diode) from VDD, sinks XMsink, XMsink0..2 (nc), sources XMsource, XMsource0..2 (pd)
- st: XMstartup_pull1/2 from VDD, XMstartup_sense (gate nb) to VSS, XMstartup_inject (gate st) pulls pb
- IB_BUF as IB_LNA; IB_DET and IB_TEST: 10-finger copies of pb through TSEL transmission gates
+ VDD ──┬──────────────┬──────────────┬──────────────┬────────────────┬──────────────────┐
+   [XMP1] ─pb─  [XMP2 diode]    [XMPc]        [XMPb] 0.5 uA     [XMPd diode] ─pd─      [XMPo diode] ─po─
+       │nb            │pb           │nc            │ds               │pd                  │po
+   [XMN1 diode] ─ [XMN2]       [XMNc diode]    XMsense(g2)     XMfollow(ds) ─g2─ XR2     XMNo_cas(vcn)
+       │              │ns           │              │                 │                  [XMNo] (nc)
+      VSS            XR1           VSS            VSS          (source g2)                  │
+                      │                                                                    VSS
+                     VSS
+ [ ] is a self-cascode: bottom l=4 (nMOS pair l=2), top short and wide, both on one gate
+
+ pq:  [XMPq diode] from VDD, sources [XMsource..2](pd) through switches into pq,
+      sinks [XMsink..2](nc) through switches into sinksum, XMsink_cas(vcn) from sinksum to pq
+ vcn: [XMPcn] 1 uA from pb into the long diode XMNcn
+ st:  XMstartup_pull1/2 from VDD, XMstartup_sense (gate nb) to VSS, XMstartup_inject (gate st) pulls pb
+ IB_LNA, IB_BUF: [floor] 84 fingers on po + [steer] 16 fingers on pq
+ IB_CAS: [10 fingers] on po; IB_DET, IB_TEST: [10 fingers] on po through TSEL transmission gates
 ```
+
+## Moving the centre
+
+The slope at 27 C is set by finger counts in the DAC, and every count is literal in the netlist (a
+`.param` in a kit device's size shifts its threshold). Two rules cover it, and the comment above the
+DAC repeats them.
+
+| change | effect at 27 C (tt) |
+|---|---|
+| one finger more in both XMsinka/b and XMsourcea/b (the base of code 100) | every code about +0.014 %/K |
+| one finger more of step in every switched branch (11, 22 and 44 fingers now, in the ratio 1:2:4) | each step about +0.014 %/K |
+
+For example, to move code 000 from +1.29 to about +1.50 %/K with the same step, add 15 fingers to
+both XMsinka/b and XMsourcea/b (37 to 52 and 31 to 46). The 27 C current does not move, because
+sinks and sources grow together, and the DAC's own current grows by 15 uA. The rule is linear only
+near the present sizes, so check `slope_pct_per_k_*` and `spread_27c_pct` with the sweep bench
+afterwards. XR2 sets the balance between sinks and sources. If `spread_27c_pct` at tt exceeds about
+1 %, trim XR2's length (a longer XR2 makes pq grow with the code).
 
 ## Measured figures
 
-All figures are from ngspice 45 with the kit models, one thread per run. `make slope` runs
-`python3 benches/ptat/slope.py` (folders in `build/slope/`), and `python3 benches/ptat/check.py`
-runs the output and ramp benches at the four sign-off corners (folders in `build/ptat/check/`). The
-unit decks `benches/ptat/sweep.sp`, `ramp.sp` and `outputs.sp` also run on their own at tt.
+All figures are from ngspice 45 with the kit models on the schematic (the block is not drawn). The
+four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, high resistors), ss_cold (1.62 V,
+-40 C, high resistors) and ff_cold (1.98 V, -40 C, low resistors). The block benches are
+`[[bench]]` entries of `signoff/bukaro.toml` and run with `signoff sim signoff/bukaro.toml BENCH
+--corner C`.
 
-| figure | value | command |
+### Slope and spread
+
+From `make slope` (`benches/ptat/slope.py`), which runs `signoff sim signoff/bukaro.toml ptat_sweep`
+at tt, ss_hot and ff_cold (the deck sweeps the temperature, at the corner's supply) and the same deck
+at 1.8 V for the crossings, with the kit read from `$PDK_ROOT`.
+
+| corner | slope at 27 C, codes 100 / 000 / 011 (%/K) | 27 C spread over 8 codes | least -40 C / 27 C ratio |
+|---|---|---|---|
+| tt | 0.69 / 1.29 / 1.74 | 0.32 % | 0.688 |
+| ss_hot (ss, high res, 1.62 V) | 0.72 / 1.40 / 1.90 | 8.09 % | 0.713 |
+| ff_cold (ff, low res, 1.98 V) | 0.61 / 1.16 / 1.55 | 8.82 % | 0.616 |
+| ss, low res, 1.8 V | 0.70 / 1.29 / 1.74 | 1.11 % | 0.694 |
+| ff, high res, 1.8 V | 0.62 / 1.25 / 1.73 | 2.55 % | 0.672 |
+| ss, nominal res, 1.8 V | 0.70 / 1.35 / 1.84 | 4.93 % | 0.705 |
+| ff, nominal res, 1.8 V | 0.61 / 1.21 / 1.65 | 5.10 % | 0.649 |
+
+At tt the step is 0.15 %/K (codes 100 to 011 give 0.69, 0.84, 0.99, 1.14, 1.29, 1.44, 1.59 and
+1.74 %/K), and IB_LNA at 27 C runs from 99.8 to 100.1 uA. The core is 10.00 uA at +0.259 %/K and I2
+is 9.87 uA at -0.271 %/K.
+
+### Supply, outputs and pins
+
+From `signoff sim signoff/bukaro.toml ptat_outputs --corner C`. The supply change is the change of
+the output from 1.62 to 1.98 V over its value at 1.8 V, at the corner's temperature.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| IB_LNA and IB_BUF supply change, code 100 | 0.96 % | 0.92 % | 0.74 % | 0.68 % |
+| IB_LNA and IB_BUF supply change, code 000 | 1.42 % | 1.15 % | 0.74 % | 0.68 % |
+| IB_LNA and IB_BUF supply change, code 011 | 1.83 % | 1.31 % | 0.74 % | 0.68 % |
+| IB_CAS supply change, every code | 0.95 % | 1.02 % | 0.99 % | 0.94 % |
+| IB_LNA at the corner, code 000 (uA) | 100.1 | 145.0 | 59.9 | 82.3 |
+| IB_CAS / IB_TEST (uA) | 9.92 / 9.94 | 9.83 / 9.87 | 7.08 / 7.09 | 9.80 / 9.81 |
+| block's own current, code 000 (uA) | 132 | 129 | 98 | 134 |
+| IB_CAS loss with 0.45 V across it, code 011 | 0.61 % | 0.37 % | 0.18 % | 0.68 % |
+| IB_LNA loss with the pin at 0.9 V, code 011 | 0.09 % | 0.30 % | 0.15 % | 0.07 % |
+| the output that is off (IB_DET at TSEL=0, IB_TEST at TSEL=1) | 0.08 nA | 0.31 nA | 0 nA | 0.01 nA |
+| code pin pull-down (uA) | 0.50 | 0.46 | 0.32 | 0.54 |
+
+At tt the IB_LNA supply change per code is 0.96, 1.07, 1.19, 1.30, 1.42, 1.55, 1.69 and 1.83 % for
+codes 100 to 011. The cold corners clip pq, so every code gives the floor's figure there. The
+block's own current is the supply current less the five outputs.
+
+### Loops and start-up
+
+| figure | tt | ss_hot | ss_cold | ff_cold | command |
+|---|---|---|---|---|---|
+| core loop, overshoot after a 0.2 uA step into nb | 0 % | 0 % | 0 % | 0 % | `signoff sim signoff/bukaro.toml ptat_loop --corner C` |
+| core loop, settling to 2 % of the step (ns) | 402 | 440 | 409 | 361 | as above |
+| Vgs/R loop, overshoot of pd after a 0.2 uA step into XR2 | 0 % | 0 % | 0 % | 0 % | as above |
+| Vgs/R loop, settling to 2 % of the step (ns) | 506 | 583 | 615 | 701 | as above |
+| block alone, IB_LNA, IB_TEST and IB_CAS within 1 % after a 10 us ramp, code 000 / 011 (us) | 0.52 / 0.54 | 0.48 / 0.47 | 0.50 / 0.47 | 0.39 / 0.37 | `signoff sim signoff/bukaro.toml ptat_ramp --corner C` |
+| whole front end, startup row (us) | 1.13 | 0.98 | 0.52 | 0.63 | `signoff sim signoff/bukaro.toml startup --corner C` |
+| whole front end with `tests/faults/startup_open.patch` (us) | 11.5 | 6.0 | 99 (never) | 99 (never) | the same, on a scratch copy with the patch applied |
+
+Both loops settle without overshoot, so the rows `ptat_core_loop` and `ptat_i2_loop` (overshoot at
+most 10 %) hold with their whole margin.
+
+## Front end at tt
+
+The whole front end was run with the new block and the committed trim table, which picks code 011.
+
+| bench | result at tt | command |
 |---|---|---|
-| core current, slope at 27 C (tt) | 10.02 uA, +0.233 %/K | `python3 benches/ptat/slope.py` |
-| I2, slope at 27 C (tt) | 10.17 uA, -0.272 %/K | `python3 benches/ptat/slope.py` |
-| IB_LNA at 27 C, code 000 (tt) | 99.53 uA | `python3 benches/ptat/slope.py` |
-| slope at 27 C, codes 100 / 000 / 011 (tt) | 0.281 / 0.733 / 1.048 %/K | `python3 benches/ptat/slope.py` |
-| spread of the 27 C current over all 8 codes (tt) | 0.08 % | `python3 benches/ptat/slope.py --all-codes` |
-| least -40 C / 27 C ratio, all codes and corners | 0.621 (ff_rhigh, code 011) | `python3 benches/ptat/slope.py --all-codes` |
-| 27 C spread of codes 100 to 011, ss / ff | 7.2 / 8.8 % | `python3 benches/ptat/slope.py` |
-| 27 C spread of codes 100 to 011, ss_rlow / ff_rhigh | 9.3 / 10.7 % | `python3 benches/ptat/slope.py` |
-| least output saturation margin | 0.283 V (ss_hot, code 011, IB_BUF) | `python3 benches/ptat/check.py` |
-| latest settling to 1 % after a 10 us ramp | 0.04 us after the ramp | `python3 benches/ptat/check.py` |
-| settling with the injector open | tt 15.5 us, ss_hot 5.0 us, cold corners never | `python3 benches/ptat/check.py` |
-| IB_DET at TSEL=0, IB_TEST at TSEL=1 | under 1 nA at every corner | `python3 benches/ptat/check.py` |
-| code pin pull-down | 0.39 to 0.73 uA | `python3 benches/ptat/check.py` |
-| own current at tt, code 100 / 000 / 011 | 49 / 73 / 92 uA | `python3 benches/ptat/check.py` |
-| IB_LNA at tt, code 000, 1.62 V / 1.98 V | 93.1 / 106.0 uA | `python3 benches/ptat/check.py` |
-
-The tables that the two scripts print also give every code at every corner. The sign-off corners in
-`check.py` are tt (27 C, 1.8 V), ss_hot (ss, res and cap high, 85 C, 1.62 V), ss_cold (the same at
--40 C) and ff_cold (ff, res and cap low, -40 C, 1.98 V).
+| rf | S21 20.96 dB, NF 3.00 dB, S11 -58.5 dB, least mu 1.095 | `signoff sim signoff/bukaro.toml rf --corner tt` |
+| trim | NF spread 0.754 dB at code 011, 0.855 dB before trim (code 000) | `signoff sim signoff/bukaro.toml trim --corner tt` |
+| power | 16.32 mW | `signoff sim signoff/bukaro.toml power --corner tt` |
+| testmode | detector error 0.458 dB | `signoff sim signoff/bukaro.toml testmode --corner tt` |
 
 ## Limits of this cut
 
-The spread across codes at the process corners (5 to 11 %) comes from the threshold in Vgs / R2, not
-from the resistor, which cancels as intended. The crossed corners are no worse than ss and ff. At ff
-the code 100 slope is 0.19 %/K instead of 0.3 %/K.
+The spread of the 27 C current across codes at the process corners comes from I2. Vgs / R2 carries
+the nMOS threshold and the core current does not, so at ff I2 is about 6 % below the core and pq
+runs high by 13 to 19 times that. At ff_cold every code's 27 C current is 22 to 34 % above tt, and
+at ss_hot 16 to 23 % below, a spread across codes of 8.8 and 8.1 %. A CTAT current with less
+process spread than a threshold (a Vbe over R, for instance) would remove most of it, but changes
+the plan's I2.
 
-The core's pMOS mirror sees the supply on one side only, so IB_LNA moves 14 % from 1.62 V to 1.98 V.
-The DAC amplifies that, because pq is a small difference of larger currents. Cascoding XMP1 or a
-longer core mirror would help. With l=4 on every pMOS mirror the change was still 11 %, so that was
-not kept.
+The floor is 84 % of the output. The first version of this DAC had a floor of 78 %, which met the
+-40 C ratio at tt and ss but gave 0.567 at ff_cold (see `doc/failure_ptat_ff_cold_floor.md`). The
+larger floor keeps the span and the step, at the cost of a pq that is a larger difference (supply
+change at code 011 1.83 % against 1.77 %) and 20 uA more in the DAC at code 000.
 
-Without the injector the core still starts at tt and ss_hot, from leakage, 5 to 16 us after the
-ramp. That is far outside the 2 us start-up limit, so the fault stays visible, but a bench that
-only checks the currents at 30 us would pass it at tt.
+The whole front end starts 1.13 us after the ramp at tt, within the 2 us limit but above the 1 us
+that the plan budgets. The core loop's settling (about 0.4 us) sets it, and pq's gain repeats any
+core error left at the end of the ramp in IB_LNA.
+
+The committed trim table still picks code 011 for every reading. On the new DAC that is +1.74 %/K,
+and at tt code 011 still gives the flattest NF, so the table works, but the centre will move once
+the LNA is resized.
