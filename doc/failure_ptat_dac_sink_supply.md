@@ -1,9 +1,9 @@
 # The DAC's sinks followed the supply through pq
 
 pq sits one pMOS Vsg below VDD, so the DAC's nMOS sinks see the whole supply step across them. With
-self-cascode sinks alone, and the faster core of `doc/failure_ptat_startup_gate_area.md`, pq moved
-about 10 % from 1.62 to 1.98 V and IB_LNA about 3.3 % at code 011 (scratch runs of the block at tt,
-schematic), over the 3 % aim. pq is a difference of currents 13 to 19 times its size, so a small
+self-cascode sinks alone, and a smaller core and mirrors tried for the start-up of
+`doc/failure_ptat_startup_gate_area.md`, pq moved 10.7 % from 1.62 to 1.98 V and IB_LNA 3.3 % at
+code 011 (a scratch deck of the block at tt, schematic, not kept), over the 3 % aim. pq is a difference of currents 13 to 19 times its size, so a small
 error in the sinks comes out large.
 
 All sinks now drain into one node, sinksum, and a single cascode XMsink_cas carries their sum to pq.

@@ -5,9 +5,9 @@ current at -40 C at tt and 0.66 at ss_hot, but only 0.567 (code 011) at ff_cold,
 were below the 0.6 of R7 there (`make slope`, schematic).
 
 The cause is I2. Vgs / R2 carries the nMOS threshold while the core current does not, so at ff I2 is
-about 6 % below the core current. pq, the difference of 13 to 19 times its own size, then runs 60 to
-80 % high at 27 C, and the 27 C current of the steep codes rises 23 to 35 % above tt while the cold
-current, which is the floor alone, follows only the core.
+about 6 % below the core current. pq, a difference of currents 13 to 19 times its own size, then
+runs far above its 6 uA at 27 C, and the 27 C current of the steep codes rises 23 to 35 % above tt
+while the cold current, which is the floor alone, follows only the core.
 
 We raised the floor to 84 % and cut the steered part to 16 %, with the DAC's step and base grown so
 that the slopes stay where they were (0.69, 1.29 and 1.74 %/K for codes 100, 000 and 011 at tt). The
