@@ -32,3 +32,19 @@ every code, because Lg's loss grows as T R(T) and the floor holds the cold curre
 at the same value. The slope DAC should therefore be recentred so that code 000 is the flattest
 setting on a typical die, which leaves codes on both sides for the process groups. That is part of
 closing the corners.
+
+## With the second slope DAC
+
+The second PTAT block (`doc/ptat.md`) spans +0.69 to +1.74 %/K at tt instead of +0.28 to +1.05 %/K.
+The committed table was kept, since it still maps every reading to code 011. The trim table's own
+per-process run, `process_record` of `benches/trim_table.py` called alone for tt, ss and ff, gave
+these NF spreads on the new block (schematic):
+
+| process | reading (uA) | spread at 100 (dB) | spread at 000 (dB) | spread at 011 (dB) |
+|---|---|---|---|---|
+| tt | 9.938 | 1.04 | 0.85 | 0.75 |
+| ss | 10.063 | 1.02 | 0.86 | 0.78 |
+| ff | 9.814 | 1.13 | 0.86 | 0.73 |
+
+The flattest NF is still at the steepest code, so the centre has to move further up once the LNA
+is resized, and `make trim-table` should be rerun after that.
