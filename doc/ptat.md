@@ -175,7 +175,9 @@ block's own current is the supply current less the five outputs.
 | whole front end with `tests/faults/startup_open.patch` (us) | 11.5 | 6.0 | 99 (never) | 99 (never) | the same, on a scratch copy with the patch applied |
 
 Both loops settle without overshoot, so the rows `ptat_core_loop` and `ptat_i2_loop` (overshoot at
-most 10 %) hold with their whole margin.
+most 10 %) hold with their whole margin. Two more project rows keep the other aims: `ptat_supply`
+(IB_LNA's largest supply change over the codes at most 3 % at tt, now 1.83 %) and `ptat_cold_floor`
+(the least -40 C ratio at least 0.6 at the four corners, now 0.616 at ff_cold).
 
 ## Front end at tt
 
