@@ -50,9 +50,9 @@ from the core. pq sits one pMOS Vsg below VDD and follows it, and the cascode ke
 against VDD, which does not move with the supply. Their self-cascodes give them the same output
 resistance as every other mirror.
 
-pq feeds the steered part of each output. Because pq is a difference of currents 13 to 19 times its
-size (codes 000 to 011), any error in the core or in a mirror comes out that much larger in pq. That is why the
-core and the sinks carry the cascodes.
+pq feeds the steered part of each output. Because pq is a difference of currents 13 to 19 times
+its size (codes 000 to 011), any error in the core or in a mirror comes out that much larger in pq.
+That is why the core and the sinks carry the cascodes.
 
 ### Outputs
 
@@ -69,8 +69,8 @@ IB_DET and IB_TEST pass through transmission gates of an lvt nMOS and a standard
 passes the low pin at 1.62 V, and the standard pMOS keeps the off leakage under 1 nA. The code pins
 have 0.32 to 0.54 uA pull-downs copied from nc, so an open pin reads 0.
 
-The pMOS devices are pfet_01v8_lvt, because a diode and a self-cascode copy in series do not fit in
-1.62 V with the standard pMOS.
+The pMOS devices are pfet_01v8_lvt for headroom at 1.62 V, since the bottom device of each
+self-cascode already takes about 0.4 V.
 
 ## Schematic
 
