@@ -16,7 +16,7 @@ XCbias7 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias8 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias9 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias10 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=8 ; 4.3 kohm, 5 % of the output noise, Rb (100 pF + Ctot) settles 1.5 us after the ramp at ss_cold
+XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=6 ; 3.4 kohm, 9 % of the output noise, Rb (100 pF + Ctot) settles 1.5 us after the ramp at ss_cold
 Cwire_rfin RFIN VSS 20f ; wire load, estimate
 
 * cascode gate stack
