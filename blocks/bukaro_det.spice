@@ -12,7 +12,6 @@ XRrep REPS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; 27 kohm unit, 10 uA p
 * gate bias and coupling
 XRbias IB_DET GATE VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm, 100 times the coupling cap's 2 kohm at 401.635 MHz
 XCc GATE RFOUT sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF, the most RFOUT may carry
-Cwire_GATE GATE VSS 5f ; wire load, estimate
 
 * follower and hold
 * The hold node sits near 0.3 V so that one nMOS can pass it at ss, 1.62 V, -40 C.
@@ -23,7 +22,6 @@ XRtail3 TAIL2 TAIL3 VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; replica unit
 XRtail4 TAIL3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; replica unit
 XChold1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with its twin keeps the RF ripple off ATB
 XChold2 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
-Cwire_HOLD HOLD VSS 5f ; wire load, estimate
 
 * test bus mux
 XMatb HOLD TSEL ATB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 1 kohm at ss, 1.62 V, -40 C
