@@ -33,7 +33,7 @@ testmode: setup
 trim-table: setup
 	$(PYTHON) benches/trim_table.py
 
-detector-cal: setup
+detector-cal: setup layout
 	$(PYTHON) benches/detector/calibrate.py
 
 slope:

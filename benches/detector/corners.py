@@ -1,12 +1,13 @@
-"""Detector figures at tt, ss_hot, ss_cold and ff_cold, with the amplitude error of the tt curve."""
+"""Detector figures at the configured corners, with the amplitude error of the tt curve."""
 
+import argparse
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from detbench import CORNERS, ROOT, T_OFF, T_ON, BenchError, reading, run_mux, run_tone, settle_time
+from detbench import (ROOT, T_OFF, T_ON, WAVE, BenchError, corners, find, reading, run_mux, run_tone,
+                      settle_time)
 
 sys.path.insert(0, str(ROOT))
 from meas import detector  # noqa: E402
@@ -15,42 +16,41 @@ AMPS_MV = (20, 50, 100)
 CURVE = ROOT / "data" / "detector_cal.spice"
 
 
-def tone_job(job):
-    corner, amp_mv = job
-    section, vsup, temp = CORNERS[corner]
-    figures = run_tone(f"corner_{corner}_a{amp_mv}", section, vsup, temp, amp_mv / 1000)
-    time, meter = reading(figures["wave"])
-    off, on, end = figures["atb_off_v"], figures["atb_on_v"], figures["atb_end_v"]
-    figures["settle_on_ns"] = 1e9 * settle_time(time, meter, T_ON, T_OFF, off, on)
-    figures["settle_off_ns"] = 1e9 * settle_time(time, meter, T_OFF, time[-1], on, end)
-    figures["wave"].unlink()
-    return figures
-
-
-def mux_job(corner):
-    section, vsup, temp = CORNERS[corner]
-    return run_mux(f"corner_{corner}_mux", section, vsup, temp)
-
-
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    args = parser.parse_args()
+
     try:
         curve = detector.load_curve(CURVE)
     except detector.DetectorCurveError as error:
         sys.exit(f"corners: {error}")
+    table = corners()
+    names = list(table)
 
-    tone_jobs = [(corner, amp) for corner in CORNERS for amp in AMPS_MV]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        try:
-            tones = dict(zip(tone_jobs, pool.map(tone_job, tone_jobs)))
-            muxes = dict(zip(CORNERS, pool.map(mux_job, CORNERS)))
-        except BenchError as error:
-            sys.exit(f"corners: {error}")
+    # The waveforms live in the run folders, which the next det_tone call empties, so they are
+    # read before the mux runs.
+    tones = {}
+    try:
+        runs = run_tone(names, {"amp": [amp / 1000 for amp in AMPS_MV]}, args.jobs)
+        for corner in names:
+            for amp in AMPS_MV:
+                figures = find(runs, corner, amp=amp / 1000)
+                time, meter = reading(figures["folder"] / WAVE)
+                off, on, end = figures["atb_off_v"], figures["atb_on_v"], figures["atb_end_v"]
+                figures["settle_on_ns"] = 1e9 * settle_time(time, meter, T_ON, T_OFF, off, on)
+                figures["settle_off_ns"] = 1e9 * settle_time(time, meter, T_OFF, time[-1], on, end)
+                tones[(corner, amp)] = figures
+        mux_runs = run_mux(names, args.jobs)
+        muxes = {corner: find(mux_runs, corner) for corner in names}
+    except (BenchError, OSError, ValueError) as error:
+        sys.exit(f"corners: {error}")
 
     print("corner   amp_mv  dv_mv    pred_mv  error_db  settle_on_ns  settle_off_ns")
     worst_error = 0.0
     worst_settle = 0.0
     for (corner, amp), figures in tones.items():
-        temp = CORNERS[corner][2]
+        temp = table[corner][1]
         try:
             predicted = detector.amplitude_mv(curve, figures["dv_mv"], temp)
         except detector.DetectorCurveError as error:

@@ -1,17 +1,14 @@
 * Bukaro detector: test bus mux, TSEL pull-down, hold output resistance and RFOUT load
 
-.param vsup=1.8
-.param f0=401.635e6
-.lib corners.lib tt
-.temp 27
 .include ../../blocks/bukaro_det.spice
+.param f0=401.635e6
 .options reltol=1e-5
 
-Vdd vdd 0 {vsup}
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * Xon, TSEL=1 with the meter on ATB and a 0.25 uA step into ATB at 1 us
-Vtsel_on tsel_on 0 {vsup}
+Vtsel_on tsel_on 0 {vdd}
 Iibdet_on vdd ibdet_on 10u
 Iibtest_on vdd ibtest_on 0
 Vrf_on src_on 0 dc 0.9 ac 1
@@ -38,10 +35,9 @@ Rsrc_open src_open rfout_open 25
 Xopen vdd vss rfout_open tsel_open ibdet_open ibtest_open atb_open bukaro_det
 Rmeter_open atb_open 0 1meg
 Cmeter_open atb_open 0 10p
-.ic v(tsel_open)={vsup}
+.ic v(tsel_open)={vdd}
 
 .control
-set num_threads=1
 tran 50p 2u 0 50p
 meas tran hold_dc_v avg v(xon.hold) from=0.75u to=1u
 meas tran atb_before avg v(atb_on) from=0.75u to=1u

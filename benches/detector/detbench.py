@@ -1,28 +1,22 @@
-"""Runs the detector unit decks at one corner and reads their figures back."""
+"""Runs the detector decks through signoff sim at the configured corners and reads their figures back."""
 
 import math
 import pathlib
 import re
 import subprocess
+import tomllib
 
 import numpy as np
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 ROOT = BENCH_DIR.parents[1]
-BUILD = ROOT / "build" / "detector"
+CONFIG = "signoff/bukaro.toml"
+LIMITS = ROOT / "signoff" / "bukaro.limits.toml"
 
 F0 = 401.635e6
 PERIOD = 1 / F0
 T_ON = 600 * PERIOD
 T_OFF = 1400 * PERIOD
-
-# name: (section of corners.lib, supply, temperature)
-CORNERS = {
-    "tt": ("tt", 1.8, 27),
-    "ss_hot": ("ss_rhigh", 1.62, 85),
-    "ss_cold": ("ss_rhigh", 1.62, -40),
-    "ff_cold": ("ff_rlow", 1.98, -40),
-}
 
 TONE_FIGURES = ("hold_dc_v", "atb_off_v", "atb_on_v", "atb_end_v", "dv_mv", "idd_ua")
 MUX_FIGURES = ("hold_dc_v", "ibdet_v", "zout_kohm", "tsel_pd_ua", "atb_test_ua", "ibtest_drop_mv",
@@ -34,61 +28,69 @@ class BenchError(RuntimeError):
     pass
 
 
-def bench_deck(name, section, vsup, temp, amp=None, swap=None):
-    text = (BENCH_DIR / name).read_text()
-    if swap is not None:
-        if text.count(swap[0]) != 1:
-            raise BenchError(f"{name} does not hold '{swap[0]}' exactly once")
-        text = text.replace(swap[0], swap[1])
-    params = f".param vsup={vsup}" + ("" if amp is None else f" amp={amp:.6g}")
-    swaps = {
-        ".param vsup=1.8" + ("" if amp is None else " amp=0.05"): params,
-        ".lib corners.lib tt": f".lib {BENCH_DIR / 'corners.lib'} {section}",
-        ".temp 27": f".temp {temp}",
-        ".include ../../blocks/bukaro_det.spice": f".include {ROOT / 'blocks' / 'bukaro_det.spice'}",
-    }
-    for old, new in swaps.items():
-        if text.count(old + "\n") != 1:
-            raise BenchError(f"{name} no longer holds the line '{old}'")
-        text = text.replace(old + "\n", new + "\n")
-    return text
+def corners():
+    """The configured corners, name: (supply, temperature)."""
+    with open(LIMITS, "rb") as stream:
+        table = tomllib.load(stream)
+    return {corner["name"]: (corner["vdd"], corner["temp"]) for corner in table["corner"]}
 
 
-def run_bench(name, figures, tag, section, vsup, temp, amp=None, swap=None):
-    run_dir = BUILD / "runs" / tag
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    deck = run_dir / name
-    deck.write_text(bench_deck(name, section, vsup, temp, amp, swap))
-    (run_dir / WAVE).unlink(missing_ok=True)
-
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (run_dir / "ngspice.log").write_text(log)
+def simulate(bench, names, at=None, jobs=1):
+    """Every run of bench at the corners names and each combination of at, as
+    {(corner, ((parameter, value), ...)): figures}. The figures hold every 'name = number' line of the
+    run's log and the run's folder under 'folder'."""
+    command = ["signoff", "sim", "-j", str(jobs), CONFIG, bench, "--corner", ",".join(names)]
+    for name, values in (at or {}).items():
+        command += ["--at", f"{name}=" + ",".join(f"{value:.6g}" for value in values)]
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = proc.stdout + proc.stderr
     if proc.returncode != 0:
-        raise BenchError(f"{tag}: ngspice exited with {proc.returncode}, see {run_dir / 'ngspice.log'}")
-    if "failed" in log or "Timestep too small" in log:
-        raise BenchError(f"{tag}: a measurement or the transient failed, see {run_dir / 'ngspice.log'}")
+        raise BenchError(f"{' '.join(command)} exited with {proc.returncode}:\n{output[-2000:]}")
 
-    values = {}
-    for figure in figures:
-        found = re.findall(rf"^{figure} = (\S+)$", log, re.M)
-        if len(found) != 1:
-            raise BenchError(f"{tag}: {figure} was not printed, see {run_dir / 'ngspice.log'}")
-        value = float(found[0])
-        if not math.isfinite(value):
-            raise BenchError(f"{tag}: {figure} = {value}")
-        values[figure] = value
-    values["wave"] = run_dir / WAVE
-    return values
+    spec = ROOT / "build" / "signoff" / f"bukaro.sim.{bench}" / "spec" / bench
+    runs = {}
+    for label in re.findall(rf"^{re.escape(bench)} (.+?): ", proc.stdout, re.M):
+        corner, *changes = label.split()
+        key = (corner, tuple((name, float(value)) for name, value in (change.split("=", 1) for change in changes)))
+        folder = spec / re.sub(r"[^\w.+-]", "_", label)
+        log = folder / "run.log"
+        if not log.is_file():
+            raise BenchError(f"{bench} at {label}: no log at {log}")
+        figures = {name: float(value) for name, value in
+                   re.findall(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M)}
+        figures["folder"] = folder
+        runs[key] = figures
+    wanted = len(names) * math.prod(len(values) for values in (at or {}).values())
+    if len(runs) != wanted:
+        raise BenchError(f"{' '.join(command)} reported {len(runs)} runs of {wanted}:\n{output[-2000:]}")
+    return runs
 
 
-def run_tone(tag, section, vsup, temp, amp):
-    return run_bench("det_tone.spice", TONE_FIGURES, tag, section, vsup, temp, amp)
+def checked(runs, figures):
+    """The runs with every figure present and finite."""
+    for key, values in runs.items():
+        for figure in figures:
+            if not math.isfinite(values.get(figure, math.nan)):
+                raise BenchError(f"run {key}: {figure} is missing or not a number, see {values['folder']}")
+    return runs
 
 
-def run_mux(tag, section, vsup, temp):
-    return run_bench("det_mux.spice", MUX_FIGURES, tag, section, vsup, temp)
+def run_tone(names, at=None, jobs=1):
+    return checked(simulate("det_tone", names, at, jobs), TONE_FIGURES)
+
+
+def run_mux(names, jobs=1):
+    return checked(simulate("det_mux", names, None, jobs), MUX_FIGURES)
+
+
+def find(runs, corner, **changes):
+    """The figures of the run at corner with these parameter values."""
+    for (name, point), figures in runs.items():
+        values = dict(point)
+        if name == corner and all(math.isclose(values.get(key, math.nan), value, rel_tol=1e-6)
+                                  for key, value in changes.items()):
+            return figures
+    raise BenchError(f"no run at {corner} {changes}")
 
 
 def reading(wave_file):
