@@ -59,9 +59,9 @@ for {set stage 1} {$stage <= 10} {incr stage} {
 
 # ---------------------------------------------------------------- wire
 
-# Offsets of the generators' terminals for the sizes above, from the device origin:
-# strips at +-(l/2 + 0.145), gate pads at +-(w/2 + 0.275) (+-(w/2 + 0.275) for the pfet too),
-# resistor pads centred 14.0 um (l=26) and 13.5 um (l=25) off the middle, units 0.83 um apart.
+# Offsets of the generators' terminals for the sizes above, from the device origin: strips at
+# +-(l/2 + 0.145), gate pads at +-(w/2 + 0.275) (w/2 + 0.32 for the pfet), guard ring sides at
+# +-(l/2 + 0.715), resistor pads centred l/2 + 1.0 off the middle with units 0.83 apart.
 set strip 0.27
 set gate_pad 5.275
 set ring 0.84
