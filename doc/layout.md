@@ -1,0 +1,169 @@
+# Layout
+
+Each core leaf is drawn by one Magic Tcl script in `layout/`, which places the kit's device
+generators and wires them with paint, contacts and vias. There is no router and no schematic
+writer: the script is the layout's source, and the GDS is built from it. The detector
+(`layout/bukaro_det.tcl`) is the first block drawn, and the LNA, buffer and PTAT scripts follow the
+same pattern.
+
+![bukaro_det](bukaro_det.png)
+
+The picture is `doc/bukaro_det.png`, written by `$PYTHON_EXE layout/snapshot.py bukaro_det` from
+the GDS that `make layout` builds. The block is 60.5 x 76.7 um, 4640 um^2 (`bukaro_det.area_um2`
+in `signoff run signoff/bukaro_core.toml`).
+
+## The detector as drawn
+
+The block reads from the bottom up as the hold capacitor, the resistors and the transistor row, and
+the TSEL pull-down stack.
+
+- **Hold capacitor.** XChold1 and XChold2 are drawn as eight 11.1 x 11.1 um MIM units in four
+  columns of two, 0.25 pF each. The generator joins each column, and the script joins the top
+  plates in metal4 above the array and the bottom plates (VSS) in metal3 between the columns.
+- **Resistors.** The replica unit XRrep and the four tail units XRtail1..4 are one array of
+  res_high_po at 0.35 x 26 um, in the order dummy, tail1, tail2, rep, tail3, tail4, dummy, so the
+  replica sits at the centroid of the tail. XRbias (200 kohm) is eight 0.35 x 25 um units in series
+  between two dummies in an array of its own. Both arrays have their own substrate ring, and every
+  dummy has both ends on VSS.
+- **Replica and follower.** XMrep1..4 and XMdet are five 10/0.25 um units in one row, dummy, rep1,
+  rep2, det, rep3, rep4, dummy, so the replica's centroid is on the follower. Each unit has its own
+  guard ring, placed so that neighbours share their ring sides, and the left and right pairs have
+  their drains on the outer strips, which makes the row mirror-symmetric about XMdet. The dummies
+  have gate, drain and source on the ring. Four metal2 tracks run over the row (IB_DET, REPS, HOLD,
+  VDD) and a fifth under it carries GATE.
+- **Test mux.** XMatb sits at the right end of the row, next to XMtest, whose n-well ring is tied to
+  IB_TEST on metal1. ATB, IB_TEST and TSEL leave on metal2 to the right edge.
+- **Coupling capacitor.** XCc (9.8 x 9.8 um) stands alone at the right edge, with its bottom plate
+  brought out on metal3 as RFOUT. Its top plate leaves westward on metal4 to a via stack 1.34 um
+  clear of the capacitor, where GATE arrives on metal2.
+- **Pull-down.** XMpd1..10 (0.55/20 um) are stacked with shared ring sides and joined in series by
+  metal2 jumpers that snake right and left. Their gates are on one metal2 line at VDD.
+
+Substrate ties are the guard rings of every nMOS and resistor group, all on VSS. A metal2 rail under
+the resistors and a metal3 line on the left edge collect them.
+
+| port | layer | edge |
+|---|---|---|
+| VDD | metal2 | top |
+| VSS | metal3 | top left |
+| IB_DET | metal3 | top left |
+| RFOUT | metal3 | right |
+| TSEL | metal2 | right |
+| IB_TEST | metal2 | right |
+| ATB | metal2 | right |
+
+### Extracted figures
+
+`parasitics = "c"`, so the extraction adds wiring capacitance only. The nets that matter are these
+(from `build/extracted/bukaro_det.spice`, written by `signoff extract signoff/bukaro_core.toml`):
+
+| net | capacitance | note |
+|---|---|---|
+| GATE to VSS, IB_DET, HOLD and VDD | 10.4 fF | the schematic's estimate was 5 fF |
+| GATE to RFOUT | 9.2 fF | in parallel with XCc, mostly Magic's metal4-to-metal3 overlap counted inside the MIM |
+| HOLD to VSS | 112 fF | the same overlap inside XChold, beside its 2 pF |
+
+The gate therefore sees less of the tone than on the schematic, and the step falls by about 7 %.
+
+| figure | tt | ss_cold | ff_cold | command |
+|---|---|---|---|---|
+| ATB step for 50 mV at RFOUT (mV), extraction | 7.21 | 8.78 | 8.09 | `signoff run signoff/bukaro_core.toml` |
+| hold node DC (V), extraction | 0.275 | 0.291 | 0.240 | `signoff run signoff/bukaro_core.toml` |
+| ATB step for 50 mV at RFOUT (mV), schematic | 7.80 | | | `signoff sim signoff/bukaro_core.toml detector --corner tt --schematic` |
+
+The schematic has no wire-load capacitors any more, so it reads higher than the 7.47 mV that the
+schematic gave with its 5 fF estimates. The rows of `signoff/bukaro_core.toml` hold the hold node
+at or below 0.45 V (R5) and the step at 5 mV or more, two thirds of its typical value.
+
+## Flow
+
+```
+make layout     # every layout/*.tcl in batch Magic, writes build/layout/BLOCK.gds and BLOCK.log
+make extract    # signoff run signoff/bukaro_core.toml --only drc,lvs,pex, then signoff extract
+```
+
+`make layout` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`
+on each script from the project's root. Magic carries on after a Tcl error, so the target deletes the
+GDS first and fails unless the script writes it again. The drawing takes about a second.
+
+DRC (Magic's full rules and the kit's KLayout deck), LVS (Magic's extraction against the schematic)
+and the capacitance extraction belong to `signoff`, and we write no runner of our own. A drawn block
+is listed in two configurations:
+
+- `signoff/bukaro_core.toml` (kind analog) lists it as a cell with its layout and schematic, and
+  judges it alone at tt, ss_cold and ff_cold. Its rows come from a block bench, for the detector
+  `benches/detector/block.sp`.
+- `signoff/bukaro.toml` gives it a `[[cell]]` entry with the layout and `parasitics = "c"`, so every
+  whole-front-end row simulates its extraction. Its schematic loses the `Cwire_*` estimates.
+
+`make test` builds the layout before `signoff run`, since CI starts from a fresh clone.
+`build/layout/` is not committed.
+
+## How a block script is laid out
+
+A script reads top to bottom as place, then wire, then label:
+
+```
+source [file join [file dirname [info script]] lib draw.tcl]
+open_block bukaro_det
+
+# place
+place XMdet sky130_fd_pr__nfet_01v8 $x $y w 10 l 0.25 nf 1 guard 1 viagl 100 viagr 100
+
+# wire
+via1 [expr {$x + 0.27}] $track_hold
+hwire m2 $track_hold $x0 $x1
+
+# label
+pin HOLD m2 ...
+
+close_block bukaro_det build/layout
+quit -noprompt
+```
+
+`layout/lib/draw.tcl` holds the helpers, all in um in the block's own frame:
+
+| helper | what it draws |
+|---|---|
+| `place NAME DEVICE X Y PARAMS` | a kit generator through `magic::gencell`, with the device's origin at (X, Y) |
+| `rect LAYER X0 Y0 X1 Y1`, `square LAYER X Y HALF` | paint |
+| `hwire LAYER Y X0 X1 WIDTH`, `vwire LAYER X Y0 Y1 WIDTH` | a wire by its centre line |
+| `mcon`, `via1 X Y [v or h]`, `via2`, `via3`, `via12` | a contact with landing pads that meet the enclosure and area rules |
+| `pin NAME LAYER X0 Y0 X1 Y1` | port metal, its label and the port flag |
+| `open_block`, `close_block` | the top cell, and the GDS written into `build/layout/` |
+
+Instance names follow the schematic (XMdet, XRbias), and a device that the schematic has as several
+units in series or parallel keeps its name on the array (XRtails, XChold).
+
+We keep to a few conventions so that the scripts stay readable:
+
+- Metal1 is the generators' own (device strips, gate pads, ring sides) plus short local links.
+  Metal2 runs horizontally in tracks, metal3 vertically between them, and metal4 carries MIM top
+  plates.
+- Terminal positions come from the generator's geometry for the sizes used, written once near the
+  top of the wiring section. For a single-finger MOSFET the source and drain strips are at
+  +-(l/2 + 0.145) um and the gate pads at +-(w/2 + 0.275) um from the origin; resistor units are
+  0.83 um apart with their pads centred l/2 + 1.0 um off the middle.
+- Every net reaches its devices on its own track, so the wiring never depends on a crossing of two
+  nets on one layer.
+
+### Traps
+
+- A ring whose four sides all get contacts (`viagl`, `viagr`, `viagt` and `viagb` at 100) breaks
+  mcon spacing and metal1 width at its corners. Put contacts on two opposite sides only.
+- Rings stacked with shared sides leave notches between their metal1 sides. Draw the side whole.
+- A gate pad that nothing joins is under metal1's minimum area (0.083 um^2). Every unused pad gets a
+  stub or a link to its own net.
+- A metal3 island under a via stack needs 0.24 um^2, and must stay 1.2 um from a MIM bottom plate
+  and 1.34 um from the MIM itself.
+- Via landing pads on the 0.23 um metal1 strips of a device are 0.26 um wide across the strip and
+  0.32 um along it (`via1 X Y v`); `via1 X Y h` turns the pad for a horizontal gate bar.
+
+`doc/failure_det_layout_drc.md` records the first DRC run of the detector.
+
+## Layout fault
+
+`tests/faults/det_hold_via.patch` leaves out the via1 from the source strip of XMdet to the HOLD
+track. Its `[[fault]]` entry in `signoff/bukaro_core.toml` rebuilds with `make layout` and expects
+`lvs` to fail. In `signoff run signoff/bukaro_core.toml` it is caught: the layout has 20 nets against
+the schematic's 19, with the follower's source on a net of its own.
