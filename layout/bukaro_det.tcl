@@ -63,15 +63,15 @@ for {set stage 1} {$stage <= 10} {incr stage} {
 # +-(l/2 + 0.145), gate pads at +-(w/2 + 0.275) (w/2 + 0.32 for the pfet), guard ring sides at
 # +-(l/2 + 0.715), resistor pads centred l/2 + 1.0 off the middle with units 0.83 apart.
 set strip 0.27
-set gate_pad 5.275
 set ring 0.84
 
-# horizontal tracks in metal2 over the row
+# horizontal tracks in metal2 over the row, and the via stack that takes GATE up to XCc's top plate
 set track_ibdet [expr {$row_y + 3.6}]
 set track_reps  [expr {$row_y + 1.2}]
 set track_hold  [expr {$row_y - 1.2}]
 set track_vdd   [expr {$row_y - 3.6}]
 set track_gate  [expr {$row_y - 5.34}]
+set cc_pad_x [expr {$cc_x - 7.6}]
 
 # Replicas are diodes: both gate pads join the drain strip. The left pair has its drain on the
 # left strip and the right pair on the right, so the row is mirror-symmetric about XMdet.
@@ -109,7 +109,7 @@ hwire m2 $track_ibdet 23.3 $row_right
 hwire m2 $track_reps $tails_x $row_right
 hwire m2 $track_hold [expr {$tails_x - 0.83 * 2}] [expr {$atb_x - 0.22}]
 hwire m2 $track_vdd [expr {$x(XMdet) - $strip - 0.16}] 37.5
-hwire m2 $track_gate 22.5 [expr {$cc_x - 7.6}]
+hwire m2 $track_gate 22.5 $cc_pad_x
 
 # resistor unit positions
 proc unit_x {centre count index} {
@@ -189,7 +189,6 @@ vwire m3 22.5 $track_gate $channel_gate 0.4
 via2 22.5 $track_gate
 
 # GATE to the top plate of XCc, brought out west of its bottom plate
-set cc_pad_x [expr {$cc_x - 7.6}]
 via2 $cc_pad_x $track_gate
 via3 $cc_pad_x $track_gate
 hwire m4 $track_gate $cc_pad_x [expr {$cc_x - 5.0}] 0.4
