@@ -23,8 +23,8 @@ That costs about 9 %, nearly the same at every corner, and the calibration curve
 
 At TSEL=1 XMatb connects HOLD to ATB, where the meter (1 Mohm, 10 pF) reads it. HOLD drives the
 meter through about 10 to 14 kohm, so ATB settles to 1 % of the step within 0.8 us. The gate sees
-about 88 % of the tone at RFOUT in the drawn block, because XMdet and about 10 fF of extracted
-wiring load the gate with about 28 fF against the 0.2 pF of XCc. The layout is described in `doc/layout.md`.
+about 88 % of the tone at RFOUT in the drawn block, because XMdet and 11 fF of extracted wiring
+load the gate with about 29 fF against the 0.2 pF of XCc. The layout is described in `doc/layout.md`.
 
 At TSEL=0 the PTAT block turns IB_DET off, so the replica and the follower carry no current and
 HOLD falls to VSS through the tail. XMatb then has its gate and source at 0 V and stays off, while

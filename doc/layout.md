@@ -3,8 +3,8 @@
 Each core leaf is drawn by one Magic Tcl script in `layout/`, which places the kit's device
 generators and wires them with paint, contacts and vias. There is no router and no schematic
 writer: the script is the layout's source, and the GDS is built from it. The detector
-(`layout/bukaro_det.tcl`) is the first block drawn, and the LNA, buffer and PTAT scripts follow the
-same pattern.
+(`layout/bukaro_det.tcl`) is the first block drawn, and the LNA, buffer and PTAT scripts will follow
+the same pattern.
 
 ![bukaro_det](bukaro_det.png)
 
@@ -30,12 +30,12 @@ the TSEL pull-down stack.
   guard ring, placed so that neighbours share their ring sides, and the left and right pairs have
   their drains on the outer strips, which makes the row mirror-symmetric about XMdet. The dummies
   have gate, drain and source on the ring. Four metal2 tracks run over the row (IB_DET, REPS, HOLD,
-  VDD) and a fifth under it carries GATE.
+  VDD), and a fifth along its lower gate pads carries GATE.
 - **Test mux.** XMatb sits at the right end of the row, next to XMtest, whose n-well ring is tied to
   IB_TEST on metal1. ATB, IB_TEST and TSEL leave on metal2 to the right edge.
 - **Coupling capacitor.** XCc (9.8 x 9.8 um) stands alone at the right edge, with its bottom plate
-  brought out on metal3 as RFOUT. Its top plate leaves westward on metal4 to a via stack 1.34 um
-  clear of the capacitor, where GATE arrives on metal2.
+  brought out on metal3 as RFOUT. Its top plate leaves westward on metal4 to a via stack 1.7 um
+  from the MIM (the rules ask 1.34 um), where GATE arrives on metal2.
 - **Pull-down.** XMpd1..10 (0.55/20 um) are stacked with shared ring sides and joined in series by
   metal2 jumpers that snake right and left. Their gates are on one metal2 line at VDD.
 
@@ -59,7 +59,7 @@ the resistors and a metal3 line on the left edge collect them.
 
 | net | capacitance | note |
 |---|---|---|
-| GATE to VSS, IB_DET, HOLD and VDD | 10.4 fF | the schematic's estimate was 5 fF |
+| GATE to every net but RFOUT | 11.0 fF | 6.5 fF of it to VSS and 2.6 fF to IB_DET; the schematic's estimate was 5 fF |
 | GATE to RFOUT | 9.2 fF | in parallel with XCc, mostly Magic's metal4-to-metal3 overlap counted inside the MIM |
 | HOLD to VSS | 112 fF | the same overlap inside XChold, beside its 2 pF |
 
@@ -115,7 +115,7 @@ via1 [expr {$x + 0.27}] $track_hold
 hwire m2 $track_hold $x0 $x1
 
 # label
-pin HOLD m2 ...
+pin ATB m2 ...
 
 close_block bukaro_det build/layout
 quit -noprompt
@@ -132,8 +132,8 @@ quit -noprompt
 | `pin NAME LAYER X0 Y0 X1 Y1` | port metal, its label and the port flag |
 | `open_block`, `close_block` | the top cell, and the GDS written into `build/layout/` |
 
-Instance names follow the schematic (XMdet, XRbias), and a device that the schematic has as several
-units in series or parallel keeps its name on the array (XRtails, XChold).
+Instance names follow the schematic (XMdet, XRbias). An array that holds several of the schematic's
+devices is named after them: XRtails holds XRtail1..4 and XRrep, XChold holds XChold1 and XChold2.
 
 We keep to a few conventions so that the scripts stay readable:
 
