@@ -6,6 +6,9 @@
 * -35 dBm available from port 1 is 11.25 mV of EMF amplitude. The tone starts at a zero crossing.
 .param tone_emf = 11.247m
 .param tone_start = 0.5u
+
+* The step is about 1 mV on a node near 0.27 V, which the default reltol does not resolve.
+.options reltol=1e-5
 Vsup vboard 0 {vdd}
 Vport1 src1 tone dc 0 ac 1
 Btone tone 0 v = {tone_emf}*sin(2*3.14159265*401.635e6*(time - tone_start))*(time > tone_start ? 1 : 0)
