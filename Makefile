@@ -10,6 +10,10 @@ corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),
 
 .PHONY: setup sim noise trim trim-table detector-cal testmode slope layout extract test
 
+# Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 setup: $(PYTHON_VENV)/.done
 
 $(PYTHON_VENV)/.done:
@@ -38,24 +42,25 @@ detector-cal: setup
 slope:
 	python3 benches/ptat/slope.py
 
-# drawn blocks: each Magic script writes build/layout/BLOCK.gds
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bukaro_buf
-
-layout: $(DRAWN:%=build/layout/%.gds)
-
-# Magic exits 0 when a script fails, so the old GDS goes first and an empty result stops make.
-build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
-	mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) $< > build/layout/$*.log 2>&1
-	test -s $@
+# Magic carries on after a Tcl error, so a block counts as drawn only when its GDS is written anew.
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  block=$$(basename $$script .tcl); \
+	  rm -f build/layout/$$block.gds; \
+	  $(MAGIC) $$script < /dev/null > build/layout/$$block.log 2>&1; \
+	  test -s build/layout/$$block.gds || { echo "layout: $$block failed, see build/layout/$$block.log" >&2; exit 1; }; \
+	  echo "layout: build/layout/$$block.gds"; \
+	done
 
 extract: layout
+	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
 test: setup layout
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
+	signoff run signoff/bukaro_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

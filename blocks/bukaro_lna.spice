@@ -17,7 +17,6 @@ XCbias8 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias9 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias10 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=8 ; 4.3 kohm, 5 % of the output noise, Rb (100 pF + Ctot) settles 1.5 us after the ramp at ss_cold
-Cwire_rfin RFIN VSS 20f ; wire load, estimate
 
 * cascode gate stack
 * The stack sits one M1-density Vgs plus 10 uA times XRcas up, so M1's Vds holds near 0.3 V over the supply.
@@ -28,7 +27,6 @@ XCcas2 IB_CAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCcas3 IB_CAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCcas4 IB_CAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCcas5 IB_CAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-Cwire_ib_cas IB_CAS VSS 10f ; wire load, estimate
 
 * input device and cascode
 * Ctot near 2.7 pF puts Lg's loss near twice M1's share of the noise, which is the least sum of the two.
@@ -36,8 +34,6 @@ XM1 drain1 RFIN LSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.18 nf=64 ad=46.4 as=4
 XCex1 RFIN LSRC sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 2 pF, Ctot near 2.7 pF with Cgs
 XCex2 RFIN LSRC sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XM2 LTANK IB_CAS drain1 VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14 ; cascode at M1's width
-Cwire_drain1 drain1 VSS 20f ; wire load, estimate
-Cwire_lsrc LSRC VSS 20f ; wire load, estimate
 
 * tank load
 XCtank1 LTANK VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 4 pF, resonates Ld, the bond wire and the pad at 401.635 MHz
@@ -45,7 +41,6 @@ XCtank2 LTANK VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCtank3 LTANK VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCtank4 LTANK VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XRp LTANK VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1 ; about 125 ohm, loaded Q near 1.3, sets S21 near 19 dB
-Cwire_ltank LTANK VSS 30f ; wire load, estimate
 
 * damped supply decoupling
 XCdec1 VDD damp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 20 pF in all against 2 nH of bond wires
@@ -68,5 +63,5 @@ XCdec17 VDD damp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCdec18 VDD damp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCdec19 VDD damp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCdec20 VDD damp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XRdamp damp VSS sky130_fd_pr__res_generic_po w=4 l=0.8 ; 10 ohm, the bond wires' sqrt(L/C), Q near 1
+XRdamp damp VSS sky130_fd_pr__res_generic_po w=8.25 l=1.65 ; 10 ohm, the bond wires' sqrt(L/C), Q near 1; the kit draws no shorter one
 .ends bukaro_lna
