@@ -81,19 +81,22 @@ for {set k 0} {$k <= 64} {incr k} {
 # The drain1 straps are joined between the devices, where no other strap runs.
 rect m2 [expr {$pair_x - 15.5}] [expr {$m1_y + 2.55}] [expr {$pair_x + 15.5}] [expr {$m1_y + 4.05}]
 
-# M1's gate: both rows, each fed from both ends through metal2 connectors
-set bar_end 17.4
+# M1's gate: both rows, each fed from both ends through metal2 and metal3 connectors
+set bar_end 18.1
 set feed 17.0
 rect m1 [expr {$pair_x - $bar_end}] [expr {$m1_y + 2.66}] [expr {$pair_x + $bar_end}] [expr {$m1_y + 3.45}]
 rect m1 [expr {$pair_x - $bar_end}] [expr {$m1_y - 3.9}] [expr {$pair_x + $bar_end}] [expr {$m1_y - 2.66}]
 set rfin_bar_y0 24.6
 set rfin_bar_y1 26.1
 foreach side {-1 1} {
-    set x [expr {$pair_x + $side * $feed}]
-    rect m2 [expr {$x - 0.4}] $rfin_bar_y0 [expr {$x + 0.4}] [expr {$m1_y + 3.45}]
-    rect via1 [expr {$x - 0.3}] [expr {$m1_y + 2.76}] [expr {$x + 0.3}] [expr {$m1_y + 3.35}]
-    rect via1 [expr {$x - 0.3}] [expr {$m1_y - 3.8}] [expr {$x + 0.3}] [expr {$m1_y - 2.76}]
-    stack [expr {$x - 0.4}] $rfin_bar_y0 [expr {$x + 0.4}] $rfin_bar_y1 2 4
+    set x0 [expr {$pair_x + $side * $feed - 1.0}]
+    set x1 [expr {$pair_x + $side * $feed + 1.0}]
+    rect m2 $x0 $rfin_bar_y0 $x1 [expr {$m1_y + 3.45}]
+    rect m3 $x0 $rfin_bar_y0 $x1 [expr {$m1_y + 3.45}]
+    rect via2 [expr {$x0 + 0.1}] [expr {$rfin_bar_y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$m1_y + 3.35}]
+    rect via3 [expr {$x0 + 0.1}] [expr {$rfin_bar_y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$rfin_bar_y1 - 0.1}]
+    rect via1 [expr {$x0 + 0.1}] [expr {$m1_y + 2.76}] [expr {$x1 - 0.1}] [expr {$m1_y + 3.35}]
+    rect via1 [expr {$x0 + 0.1}] [expr {$m1_y - 3.8}] [expr {$x1 - 0.1}] [expr {$m1_y - 2.76}]
 }
 
 # M2's gate: the top row out to the left as IB_CAS
@@ -140,7 +143,7 @@ rect m3 [expr {$cex_x - 24.82}] [expr {$cex_y - 11.38}] [expr {$cex_x + 24.82}] 
 foreach plate [list [expr {$cex_x - 13.44}] [expr {$cex_x + 11.98}]] {
     rect m4 [expr {$plate - 2.0}] [expr {$cex_y + 10.9}] [expr {$plate + 2.0}] $rfin_bar_y1
 }
-rect m4 27.7 $rfin_bar_y0 [expr {$pair_x + $feed + 0.4}] $rfin_bar_y1
+rect m4 27.7 $rfin_bar_y0 [expr {$pair_x + $feed + 1.0}] $rfin_bar_y1
 
 # ---------------------------------------------------------------- bias mirror
 
