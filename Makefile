@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout extract test
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract test
 
 # Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
@@ -57,11 +57,16 @@ layout:
 	  echo "layout: build/layout/$$block.gds"; \
 	done
 
-extract: layout
+# The LNA is simulated from its extraction plus an estimate of M1's gate resistance.
+gate-estimate: layout
+	signoff extract signoff/bukaro_core.toml bukaro_lna
+	python3 layout/gate_estimate.py
+
+extract: gate-estimate
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
-test: setup layout
+test: setup gate-estimate
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
 	signoff run signoff/bukaro_core.toml

@@ -10,8 +10,8 @@
 .subckt bukaro_package SRC1 P1 SRC2 P2 VBOARD LSGND RFIN LSRC LTANK RFOUT VDD VSS
 .param f0 = 401.635e6
 .param qind = 10
-.param lg = 57.5n
-.param ls = 0.67n
+.param lg = 52n
+.param ls = 0.65n
 .param ld = 33n
 .param lbond = 1n
 .param rbond = 0.1
