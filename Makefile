@@ -25,13 +25,13 @@ sim: setup
 	$(PYTHON) benches/sim_summary.py $(CORNER) $(VDD) $(TEMP)
 
 noise: setup
-	signoff sim signoff/bukaro.toml noise --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP)
+	signoff sim signoff/bukaro.toml noise --corner $(corner_name) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
 trim: setup
-	signoff sim signoff/bukaro.toml trim --corner $(corner_name)
+	signoff sim signoff/bukaro.toml trim --corner $(corner_name) --samples 0
 
 testmode: setup
-	signoff sim signoff/bukaro.toml testmode --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP)
+	signoff sim signoff/bukaro.toml testmode --corner $(corner_name) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
 trim-table: setup
 	$(PYTHON) benches/trim_table.py
