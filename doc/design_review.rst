@@ -99,3 +99,88 @@ are not made yet and stand in ``signoff/pending`` under ``crossings`` or ``misma
      - startup at every corner; the start-up fault of ``signoff run`` fails it at all four corners
        (10.3 and 5.4 us at tt and ss_hot, 99 us where the ramp leaves the bias off while the
        operating point finds it on).
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked row but the model's on the schematic. Its review measured where the
+margins were thin, and a second reading of the repairs (D1 to D5) looked for faults between them.
+F1 to F5 and D1 to D5 below are those findings. The figures in the last column come from
+``signoff sim signoff/bukaro.toml BENCH --corner C`` on the committed tree, with the LNA, buffer and
+detector extracted (the LNA with M1's gate resistance estimate) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - F1
+     - NF 3.0 dB at tt and 3.97 dB at ss_hot against the plan's 2.0 and 3.5 dB. M1 was 31 % of the
+       output noise and Lg 7 %, so Ctot was far past the point where their sum is least. The
+       follower took 4.5 mA for S22 of -8 dB at ff_cold, and the sink's diode noise reached RFOUT.
+       The trim moved the NF spread by 0.1 dB.
+     - high
+     - ``make noise`` prints each contributor's share. Ctot near 2.7 pF, M1 at 5 mA, the follower at
+       3 mA with an RC-filtered sink mirror, Rp lowered to keep S21 near 19 dB. NF 2.0 dB at tt and a
+       0.6 dB spread are not met. ``doc/front_end.md`` and ``doc/trim.md`` give the three attempts
+       at each and why they stop there (Lg's loss and Rb at the die temperature).
+     - rf: NF 2.28 dB at tt, 2.74 dB at ss_hot, S22 no worse than -13.2 dB (ff_cold). trim: spread
+       0.87 to 0.93 dB after trim at every process of ``make trim-table``. headroom: 3.2 dB of
+       compression at -20 dBm (schematic).
+   * - F2
+     - IB_LNA moved 14 % and M1's current 30 % from 1.62 to 1.98 V. The core had no self-cascode.
+     - high
+     - A self-cascode core after figure 8.1 of the thesis named in ``doc/ptat.md``, cascoded DAC
+       sinks, and M2's gate on a stack fed by IB_CAS that tracks M1's mirror diode.
+     - ptat_supply row: IB_LNA moves at most 1.83 % over the eight codes at tt. startup at tt with
+       ``--at vdd=1.62`` and ``1.98``: M1's current moves 2.6 %.
+   * - F3
+     - The Vgs/R loop of the PTAT had no stability figure.
+     - medium
+     - A bench steps a small current into each loop of the block.
+     - ptat_core_loop and ptat_i2_loop rows: no overshoot at the four corners.
+   * - F4
+     - Only RFIN had a pad capacitance.
+     - medium
+     - LSRC, LTANK and RFOUT have 0.2 pF each in ``benches/package.spice``.
+     - every bench
+   * - F5
+     - The PTAT and detector harnesses read the kit from a fixed install path.
+     - low
+     - Block benches run through ``signoff sim``; crossings that no corner covers read ``$PDK_ROOT``.
+     - ``make slope``, ``make crossings``, ``benches/detector/corners.py``
+   * - D1
+     - Halving Ctot raises Rb's noise share unless Rb rises, and Rb (100 pF + Ctot) sets start-up.
+     - high
+     - Rb is 3.4 kohm, 9 % of the output noise at tt. A switch around Rb did not shorten start-up,
+       because IB_LNA itself moves until the ramp ends (``doc/failure_rb_startup_switch.md``).
+     - startup: 1.47 us at ss_cold, the worst corner.
+   * - D2
+     - Once a block is drawn, a fault patched into its schematic only changes the LVS reference.
+     - high
+     - The start-up fault patches the same slip into the PTAT's schematic and layout script, with
+       ``build = "make layout"``.
+     - the start-up fault of ``signoff run signoff/bukaro.toml``
+   * - D3
+     - The DAC's steered current is a small difference, so any core error grows in IB_LNA, and the
+       sinks sat at a node that follows VDD.
+     - high
+     - Cascoded sinks, and the supply budget taken over every code.
+     - ptat_supply row: 1.83 % at code 011, the steepest.
+   * - D4
+     - The kit's nfet cards carry no gate resistance, and a capacitance-only extraction drops M1's.
+     - medium-high
+     - M1's gate is contacted at both ends of every finger. The remaining 4.0 ohm, estimated from the
+       drawn geometry, is added to the LNA's extraction by ``layout/gate_estimate.py``
+       (``make gate-estimate``).
+     - rf on the extraction with the estimate: NF 2.28 dB at tt.
+   * - D5
+     - Cutting the follower's current for S22 brings its clipping lower.
+     - medium, stretch rows
+     - The follower runs 3 mA, chosen for S22 at ff_cold within the power limit. The cubic term of
+       the model is to be fitted from a large-signal run.
+     - headroom bench: 19.3 dB small-signal gain, 16.2 dB at -20 dBm (schematic). The iip3 sweep and
+       the model come next.
