@@ -10,14 +10,14 @@ envelope detector reads the gain on an analog test bus. There is no logic.
 ```
  board and package (benches/package.spice)               | core: bukaro (blocks/bukaro.spice wires the leaves)
                                                          |
- port 1 -- 100p -- Lg 28n (Q=10) -- bond 1n -+- RFIN ----+- bukaro_lna: M1 (Cex g-s, Rb bias) + M2 cascode ----- LTANK --+
- 50 ohm at 290 K                  pad 0.2 pF |           |    M1 source -- LSRC -- bond 1n -- Ls 4n (Q=10) -- ground      |
- board VDD -- Ld 33n (Q=10) -- bond 1n -- LTANK          |    Ctank and Rp at LTANK, damped supply decoupling            |
-                                                         | bukaro_buf: follower M3, sink M4 <----------------------------+
+ port 1 -- 100p -- Lg 52n (Q=10) -- bond 1n -+- RFIN ----+- bukaro_lna: M1 (Cex g-s, Rb bias) + M2 cascode ----- LTANK --+
+ 50 ohm at 290 K                  pad 0.2 pF |           |    M1 source -- LSRC -- bond 1n -- Ls 0.65n (Q=10) -- ground   |
+ board VDD -- Ld 33n (Q=10) -- bond 1n -- LTANK          |    M2's gate on a stack fed by IB_CAS, Ctank and Rp at LTANK  |
+                                                         | bukaro_buf: follower M3, RC-filtered sink M4 <----------------+
  port 2 -- 100p -- bond 1n ----------------- RFOUT ------+---- M3 source
- board VDD, ground -- bond 1n each -- VDD, VSS           | bukaro_det: AC-coupled follower, hold C, test mux -> ATB
- TRIM2..0, TSEL from the tester                          | bukaro_ptat: PTAT core + start-up, slope DAC, mirrors
-                                                         |    IB_LNA, IB_BUF (shaped), IB_DET (TSEL=1), IB_TEST (TSEL=0)
+ LSRC, LTANK and RFOUT pads 0.2 pF each                  | bukaro_det: AC-coupled follower, hold C, test mux -> ATB
+ board VDD, ground -- bond 1n each -- VDD, VSS           | bukaro_ptat: self-cascode PTAT core + start-up, slope DAC,
+ TRIM2..0, TSEL from the tester                          |    IB_LNA, IB_BUF, IB_CAS, IB_DET (TSEL=1), IB_TEST (TSEL=0)
 ```
 
 ## Results
@@ -47,25 +47,34 @@ listed in `signoff/pending`, which CI prints.
 ## Commands
 
 ```
-make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, runs the rf bench, prints "S21 21.2 dB, NF 3.0 dB, S11 -31.2 dB (schematic; ...)"
-make test                            # pytest, then signoff run signoff/bukaro.toml, then prints signoff/pending
+make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the core, runs the rf bench, prints "S21 19.1 dB, NF 2.3 dB, S11 -23.5 dB (extracted ...)"
+make test                            # draws and extracts the core, pytest, signoff run on both configurations, prints signoff/pending
 ```
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Other targets:
 
 | target | what it does |
 |---|---|
+| `make noise CORNER=tt VDD=1.8 TEMP=27` | each device's and resistor's share of the output noise at 401.635 MHz |
 | `make trim CORNER=tt` | the production pick at 27 C and 1.8 V, then NF from -40 to 85 C (the trim bench) |
 | `make testmode CORNER=ss VDD=1.62 TEMP=85` | the tester's detector reading against S21 |
+| `make layout` | draws every block of `layout/` in batch Magic into `build/layout/` |
+| `make gate-estimate` | extracts the LNA and adds M1's gate resistance estimate, which the rows simulate |
+| `make extract` | DRC (Magic and KLayout), netgen LVS and capacitance extraction of the core through `signoff` |
 | `make trim-table` | rewrites `data/trim_thresholds.spice` from slope simulations |
-| `make detector-cal` | rewrites `data/detector_cal.spice` from the detector alone at tt |
+| `make detector-cal` | rewrites `data/detector_cal.spice` from the drawn detector alone at tt |
+| `make crossings` | the shortest benches once at the crossings that no configured corner covers (outside CI) |
 | `make slope` | the PTAT's temperature slope per code and corner (outside CI) |
 
 CORNER takes tt, ss or ff (the configuration's tt, ss_hot and ff_cold corners) or a corner's name.
+These targets run one die (no mismatch samples). Block benches run alone with `signoff sim
+signoff/bukaro.toml BENCH --corner C`, for example `ptat_outputs`, `ptat_loop`, `ptat_sweep`,
+`headroom`, `det_tone` and `det_mux`.
 
 ## Tools and packages
 
-- ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- ngspice 45, Magic 8.3, netgen 1.5, KLayout's Python module (`$PYTHON_EXE`) and the SKY130 PDK under
+  `$PDK_ROOT`.
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS signs
   the macro off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - Python 3 with venv (Debian's python3-venv), and numpy, scipy, scikit-rf, matplotlib and pytest from
@@ -76,9 +85,10 @@ CORNER takes tt, ss or ff (the configuration's tt, ss_hot and ff_cold corners) o
 | folder | contents |
 |---|---|
 | `blocks/` | the top `bukaro` and the four leaves, hand-written SPICE |
+| `layout/` | one Magic Tcl script for each leaf, the shared drawing procedures, the gate resistance estimate and the picture script |
 | `benches/` | package model, tester connections, the trim pick, the decks and their Python posts |
-| `meas/` | raw-file reader, S-parameters and mu, noise figure, worst corner, trim table, detector curve |
+| `meas/` | raw-file reader, S-parameters and mu, noise figure and noise split, worst corner, trim table, detector curve |
 | `data/` | generated trim thresholds and detector curve, each naming its generator |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
+| `signoff/` | `bukaro.toml` (every row of the macro), `bukaro_core.toml` (the drawn leaves alone, DRC, LVS), the copy of the locked limits, and `pending` |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes, `tests/faults/` for planted faults |
-| `doc/` | block notes, the design review table and one note for each design failure |
+| `doc/` | block notes, layout, trim and crossings notes, the design review table, pictures and one note for each design failure |
