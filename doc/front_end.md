@@ -5,8 +5,10 @@
 M1 and M2 are nfet_01v8 of 320 um in 64 fingers of 5 um. M1 sits at L = 0.18 um because its flicker
 noise still shows at 401.635 MHz at L = 0.15 um. It carries 5 mA from a 1:50 mirror of IB_LNA. Two
 1 pF MIM units from gate to source bring Ctot near 2.7 pF, and the real part of the input, gm Ls / Ctot
-plus the series losses, is 50 ohm with only 0.67 nH of board Ls behind the 1 nH bond wire. The board's
-Lg of 57.5 nH tunes the input with the bond wire and the 100 pF DC block.
+plus the series losses, is 50 ohm with only 0.65 nH of board Ls behind the 1 nH bond wire. The board's
+Lg of 52 nH tunes the input with the bond wire and the 100 pF DC block. Lg and Ls were re-matched on the
+extraction, where the wiring adds 118 fF from RFIN to LSRC, and set a little below the power match
+(S11 of -23.5 dB at tt), which costs less NF than Lg's loss.
 
 Ctot was chosen from the noise split that `make noise` prints. To first order M1's share of the output
 noise goes as Ctot^2 and Lg's loss as 1/Ctot, so their sum is least where Lg's share is about twice
@@ -27,9 +29,26 @@ with Rb at 4.3 kohm, the tank re-matched each time and the first-cut PTAT at cod
 Rb feeds the gate from the mirror diode, which is bypassed by 10 pF. Its noise adds about
 |Rs + jX|^2 / (Rs Rb) to F, where X = 1/(w Ctot) - w Ls is now near 130 ohm, so the smaller Ctot
 made Rb's share grow. Rb (100 pF + Ctot) is also the time constant that the gate charges with at
-start-up. Rb is 4.3 kohm, which settles 1.44 us after the end of the supply ramp at ss_cold and
-costs 0.2 dB of NF. At 8.6 kohm NF would be 2.09 dB but start-up takes 4.2 us, and a start-up switch
-around Rb did not help (`doc/failure_rb_startup_switch.md`).
+start-up. Rb is 3.4 kohm, 9 % of the output noise at tt. The self-cascode PTAT reaches its full
+current later in the ramp at ss_cold than the first cut did, and with 4.3 kohm start-up took 2.17 us
+there. At 3.4 kohm it settles 1.56 us after the end of the ramp (extracted LNA, buffer and detector).
+At 8.6 kohm NF would be about 0.2 dB lower but start-up takes 4.2 us, and a start-up switch around Rb
+did not help (`doc/failure_rb_startup_switch.md`).
+
+## NF against the 2.0 dB aim
+
+The aim for NF at tt was 2.0 dB. It is not met. The best figure is 2.28 dB at tt and 2.74 dB at
+ss_hot (rf on the extraction with M1's gate resistance, the worst corner within the 3.5 dB aim).
+Three attempts were made:
+
+| attempt | change | NF at tt | why it stops there |
+|---|---|---|---|
+| 1 | Ctot from 5.5 to 2.7 pF, M1 from 4 to 5 mA, the follower's diode filtered | 3.04 to 2.25 dB (schematic) | Lg's loss is then 18 % of the output noise and M1 10 %, near their least sum |
+| 2 | Rb from 4.3 to 8.6 kohm, with and without a start-up switch around it | 2.09 dB (schematic) | start-up 4.1 us at ss_cold, against 2 us |
+| 3 | Rb back to 3.4 kohm for the later-starting self-cascode PTAT, layout parasitics, gate resistance, Lg and Ls re-matched | 2.28 dB (extracted) | Rb and the gate resistance add 0.03 dB back |
+
+Lg's Q of 10 sets the floor: its 52 nH carry 13 ohm of loss in series with the 50 ohm port, worth
+about 1 dB by itself. Only a larger Ctot shortens Lg, and that raises M1's share faster.
 
 ## Cascode gate and bias mirror
 
@@ -37,9 +56,9 @@ M2's gate sits on a stack fed by IB_CAS (10 uA from the PTAT): a diode at M1's c
 33 kohm, which puts M2's gate near 1.13 V and M1's drain near 0.33 V at tt. The mirror diode XMdiode
 sits below a replica of M2 (XMcasrep) with the same gate, so it sees M1's own Vds. In the first cut
 M2's gate was at VDD, M1's Vds followed the supply while its diode stayed at one Vgs, and M1's current
-moved 30 % from 1.62 to 1.98 V. With the stack it moves 17 % at tt, and what is left comes from
-IB_LNA itself (`signoff sim signoff/bukaro.toml startup --corner tt --at vdd=1.62`, then 1.98, prints
-ls_ma).
+moved 30 % from 1.62 to 1.98 V. With the stack and the self-cascode PTAT it moves 2.6 % at tt, from
+5.46 to 5.60 mA (`signoff sim signoff/bukaro.toml startup --corner tt --samples 0 --at vdd=1.62`,
+then 1.98, prints ls_ma).
 
 ## Tank and follower
 
@@ -163,8 +182,11 @@ taken from `build/layout/bukaro_lna.gds`.
 
 At res high (poly 53.5 ohm/sq, licon 213.9 ohm, vias about twice typical) the same sum is about
 5.3 ohm, and at res low about 3.0 ohm. Contacting one end only would have given 4 x 1.74 ohm for
-the channel alone. The estimate is to be carried into simulation as a resistor in series with M1's
-gate only, since XCex joins RFIN at the plate side of the feed. On the schematic, 4 ohm there
+the channel alone. The estimate is carried into simulation as a resistor in series with M1's gate
+only, since XCex joins RFIN at the plate side of the feed: `make gate-estimate` extracts the LNA with
+`signoff extract` and `layout/gate_estimate.py` moves the gates of M1's 64 fingers onto a node of
+their own behind a 4.0 ohm resistor marked as an estimate. `signoff/bukaro.toml` simulates that
+netlist for bukaro_lna (its `extracted` key). On the schematic, 4 ohm there
 moved NF from 2.24 to 2.29 dB at tt and from 2.81 to 2.86 dB at ss_hot (`signoff sim
 signoff/bukaro.toml rf --corner C --schematic --samples 0` with a resistor added by hand, not
 committed).
