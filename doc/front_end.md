@@ -45,7 +45,7 @@ Three attempts were made:
 |---|---|---|---|
 | 1 | Ctot from 5.5 to 2.7 pF, M1 from 4 to 5 mA, the follower's diode filtered | 3.04 to 2.25 dB (schematic) | Lg's loss is then 18 % of the output noise and M1 10 %, near their least sum |
 | 2 | Rb from 4.3 to 8.6 kohm, with and without a start-up switch around it | 2.09 dB (schematic) | start-up 4.1 us at ss_cold, against 2 us |
-| 3 | Rb back to 3.4 kohm for the later-starting self-cascode PTAT, layout parasitics, gate resistance, Lg and Ls re-matched | 2.28 dB (extracted) | Rb and the gate resistance add 0.03 dB back |
+| 3 | Rb back to 3.4 kohm for the later-starting self-cascode PTAT, layout parasitics, gate resistance, Lg and Ls re-matched | 2.28 dB (extracted) | the lower Rb, the parasitics and the gate resistance cost more than the re-match regains, 0.03 dB net |
 
 Lg's Q of 10 sets the floor: its 52 nH carry 13 ohm of loss in series with the 50 ohm port, worth
 about 1 dB by itself. Only a larger Ctot shortens Lg, and that raises M1's share faster.
