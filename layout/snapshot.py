@@ -1,6 +1,7 @@
 """Writes doc/BLOCK.png, a picture of build/layout/BLOCK.gds drawn with the kit's KLayout layer colours.
 
 Run with the Python that has the klayout module: $PYTHON_EXE layout/snapshot.py bukaro_det
+With several blocks it places them side by side and writes doc/bukaro_core.png.
 """
 
 import os
@@ -14,12 +15,16 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: snapshot.py BLOCK")
-    block = sys.argv[1]
-    gds = ROOT / "build" / "layout" / f"{block}.gds"
-    if not gds.is_file():
-        sys.exit(f"snapshot: {gds} is missing; run make layout first")
+    if len(sys.argv) < 2:
+        sys.exit("usage: snapshot.py BLOCK [BLOCK ...]")
+    blocks = sys.argv[1:]
+    for block in blocks:
+        gds = ROOT / "build" / "layout" / f"{block}.gds"
+        if not gds.is_file():
+            sys.exit(f"snapshot: {gds} is missing; run make layout first")
+    if len(blocks) > 1:
+        gds = side_by_side(blocks)
+        block = "bukaro_core"
     colours = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
     view = lay.LayoutView()
@@ -38,6 +43,26 @@ def main():
     view.save_image(str(output), width, height)
     drawn = view.active_cellview().cell.dbbox()
     print(f"wrote {output.relative_to(ROOT)} ({drawn.width():.1f} x {drawn.height():.1f} um)")
+
+
+def side_by_side(blocks, gap_um=20.0):
+    """One layout with the blocks in a row, bottoms aligned, written under build/layout."""
+    core = db.Layout()
+    core.dbu = 0.001
+    top = core.create_cell("bukaro_core")
+    x = 0.0
+    for block in blocks:
+        part = db.Layout()
+        part.read(str(ROOT / "build" / "layout" / f"{block}.gds"))
+        source = part.top_cell()
+        box = source.dbbox()
+        target = core.create_cell(block)
+        target.copy_tree(source)
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + gap_um
+    path = ROOT / "build" / "layout" / "bukaro_core.gds"
+    core.write(str(path))
+    return path
 
 
 if __name__ == "__main__":
