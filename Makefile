@@ -8,7 +8,11 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope test
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout extract test
+
+# Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 setup: $(PYTHON_VENV)/.done
 
@@ -41,8 +45,25 @@ crossings: setup
 slope:
 	python3 benches/ptat/slope.py
 
-test: setup
+# Magic carries on after a Tcl error, so a block counts as drawn only when its GDS is written anew.
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  block=$$(basename $$script .tcl); \
+	  rm -f build/layout/$$block.gds; \
+	  $(MAGIC) $$script < /dev/null > build/layout/$$block.log 2>&1; \
+	  test -s build/layout/$$block.gds || { echo "layout: $$block failed, see build/layout/$$block.log" >&2; exit 1; }; \
+	  echo "layout: build/layout/$$block.gds"; \
+	done
+
+extract: layout
+	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
+	signoff extract signoff/bukaro_core.toml
+
+test: setup layout
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
+	signoff run signoff/bukaro_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
