@@ -15,8 +15,6 @@ XMN1a xmn1_mid nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd
 XMN2b pb nb xmn2_mid VSS sky130_fd_pr__nfet_01v8 w=1280 l=1 nf=32 ad=371.2 as=371.2 pd=2579 ps=2579 ; top, 8 times XMN1b, keeps pb's swing off XMN2a
 XMN2a xmn2_mid nb ns VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6 ; 8 times XMN1a, dVgs near 83 mV at 27 C
 XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.12 ; near 8.3 kohm, sets the 10 uA core current
-Cwire_pb pb VSS 5f ; wire load, estimate
-Cwire_nb nb VSS 5f ; wire load, estimate
 
 * start-up
 * The injector is kept on its own line so that a fault bench can open it by renaming pb there.
@@ -30,7 +28,6 @@ XMPca xmpc_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5
 XMPcb nc pb xmpc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMNcb nc nc xmnc_mid VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; top of the self-cascode, 32 times the bottom's aspect
 XMNca xmnc_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; diode, 1 uA a finger in every nMOS mirror
-Cwire_nc nc VSS 5f ; wire load, estimate
 
 * I2 = Vgs / R2
 XMPba xmpb_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a finger, 0.5 uA keeps XMsense deep in weak inversion
@@ -40,8 +37,6 @@ XMfollow pd ds g2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=4
 XR2 g2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=197 ; near 45 kohm, sized so that pq carries 6 uA at 27 C at every code
 XMPda xmpd_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; I2 diode, 1 uA a finger
 XMPdb pd pd xmpd_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-Cwire_ds ds VSS 5f ; wire load, estimate
-Cwire_pd pd VSS 5f ; wire load, estimate
 
 * code pull-downs and inverters
 XMpull0b TRIM0 nc pull0_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; top of the self-cascode
@@ -95,7 +90,6 @@ XMPcn_b vcn pb xmpcn_mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.6
 XMNcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, leaves the sinks 0.19 to 0.30 V, as much as pq allows at ss, 85 C, code 011
 XMPqa xmpq_mid pq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; diode, 6 uA at 27 C, clips to zero when the sources win in the cold
 XMPqb pq pq xmpq_mid VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-Cwire_pq pq VSS 5f ; wire load, estimate
 
 * output reference
 * The outputs hang on po, not on the core's own pb, so that their gate area stays out of the loop.
@@ -104,7 +98,6 @@ XMNoa xmno_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 p
 XMNo_cas po vcn no_cas VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, since po follows VDD
 XMPoa xmpo_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; diode, 10 uA
 XMPob po po xmpo_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
-Cwire_po po VSS 5f ; wire load, estimate
 
 * outputs
 XMlna_floora lna_floor_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=84 ad=48.72 as=48.72 pd=384.7 ps=384.7 ; 84 uA floor, free of the code
