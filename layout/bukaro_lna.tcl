@@ -198,11 +198,11 @@ rect m3 [expr {$iblna_x - 0.4}] 6.3 [expr {$iblna_x + 0.4}] 42.4
 
 # XRb from IB_LNA up to the RFIN bar
 set rb_x 28.0
-set rb_y 11.0
-place XRb sky130_fd_pr__res_high_po_0p69 $rb_x $rb_y l 6
-stack [expr {$rb_x - 0.3}] [expr {$rb_y + 3.5}] [expr {$rb_x + 0.3}] [expr {$rb_y + 4.7}] 1 4
-rect m4 [expr {$rb_x - 0.3}] [expr {$rb_y + 3.5}] [expr {$rb_x + 0.3}] $rfin_bar_y1
-via1 $rb_x [expr {$rb_y - 4.0}]
+set rb_y 10.0
+place XRb sky130_fd_pr__res_high_po_0p69 $rb_x $rb_y l 4
+stack [expr {$rb_x - 0.3}] [expr {$rb_y + 2.5}] [expr {$rb_x + 0.3}] [expr {$rb_y + 3.7}] 1 4
+rect m4 [expr {$rb_x - 0.3}] [expr {$rb_y + 2.5}] [expr {$rb_x + 0.3}] $rfin_bar_y1
+via1 $rb_x [expr {$rb_y - 3.0}]
 
 # XRcas in two units in series, joined at the bottom
 set rcas_x 18.0

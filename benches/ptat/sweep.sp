@@ -15,14 +15,22 @@ Vdet det 0 0.9
 Vtest test 0 0.9
 Vcas cas 0 1.1
 
+* The core current is V(ns)/R1 and I2 is V(g2)/R2. Replicas of XR1 and XR2 held at those
+* voltages read them, because a drawn block's devices are renumbered and cannot be probed.
+Ens ns_copy 0 xptat.ns 0 1
+Vns ns_copy ns_sense 0
+XR1copy ns_sense 0 0 sky130_fd_pr__res_high_po w=1.41 l=35.12
+Eg2 g2_copy 0 xptat.g2 0 1
+Vg2 g2_copy g2_sense 0
+XR2copy g2_sense 0 0 sky130_fd_pr__res_high_po w=1.41 l=197
+
 .control
 set num_threads=1
-save all @m.xptat.xmp1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xptat.xmpda.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * the core current and I2 on their own
 dc temp 26 28 1
-let core = abs(@m.xptat.xmp1a.msky130_fd_pr__pfet_01v8_lvt[id])
-let i2 = abs(@m.xptat.xmpda.msky130_fd_pr__pfet_01v8_lvt[id])
+let core = abs(i(vns))
+let i2 = abs(i(vg2))
 let core_ua = core[1]*1e6
 let core_slope_pct_per_k = (core[2] - core[0])/2/core[1]*100
 let i2_ua = i2[1]*1e6

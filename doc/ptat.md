@@ -24,8 +24,7 @@ balance and shows in IB_TEST, which is the tester's process reading.
 
 The start-up is a weak pull-up (XMstartup_pull1/2, about 0.5 uA) against XMstartup_sense, which
 shares the gate of XMN1. While the core is off, st is high and XMstartup_inject pulls pb down. Once
-the core runs, XMstartup_sense holds st near 0 V and the injector is off. The injector has its own
-line, so the planted fault `tests/faults/startup_open.patch` can leave it open by renaming its drain.
+the core runs, XMstartup_sense holds st near 0 V and the injector is off.
 
 ### I2
 
@@ -172,7 +171,7 @@ block's own current is the supply current less the five outputs.
 | Vgs/R loop, settling to 2 % of the step (ns) | 506 | 583 | 615 | 701 | as above |
 | block alone, IB_LNA, IB_TEST and IB_CAS within 1 % after a 10 us ramp, code 000 / 011 (us) | 0.52 / 0.54 | 0.48 / 0.47 | 0.50 / 0.47 | 0.39 / 0.37 | `signoff sim signoff/bukaro.toml ptat_ramp --corner C` |
 | whole front end, startup row (us) | 1.13 | 0.98 | 0.52 | 0.63 | `signoff sim signoff/bukaro.toml startup --corner C` |
-| whole front end with `tests/faults/startup_open.patch` (us) | 11.5 | 6.0 | 99 (never) | 99 (never) | the same, on a scratch copy with the patch applied |
+| whole front end with the first cut's start-up fault, the injector's drain left open, on the schematic (us) | 11.5 | 6.0 | 99 (never) | 99 (never) | the same, on a scratch copy with the patch applied |
 
 Both loops settle without overshoot, so the rows `ptat_core_loop` and `ptat_i2_loop` (overshoot at
 most 10 %) hold with their whole margin. Two more project rows keep the other aims: `ptat_supply`
