@@ -3,8 +3,9 @@ Design review
 
 The plan was read before any design work, and each fault below was shown on a worked case from the
 plan's own figures. A second reading added S1 and S2. No limit was eased. The last column names the
-run that covers each line and what it gave on the schematic. Runs that belong to the corner crossings
-are not made yet and stand in ``signoff/pending`` under ``crossings`` or ``mismatch_rows``.
+run that covers each line and what it gave on the schematic. The crossings (R1, R7, fast and hot at
+1.62 V, passives against transistors) were run once with ``make crossings`` and are recorded in
+``doc/crossings.md``; the mismatch rows run in ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +108,7 @@ The first cut met every locked row but the model's on the schematic. Its review 
 margins were thin, and a second reading of the repairs (D1 to D5) looked for faults between them.
 F1 to F5 and D1 to D5 below are those findings. The figures in the last column come from
 ``signoff sim signoff/bukaro.toml BENCH --corner C`` on the committed tree, with the LNA, buffer and
-detector extracted (the LNA with M1's gate resistance estimate) unless a line says otherwise.
+PTAT extracted (the LNA with M1's gate resistance estimate) unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +128,8 @@ detector extracted (the LNA with M1's gate resistance estimate) unless a line sa
        3 mA with an RC-filtered sink mirror, Rp lowered to keep S21 near 19 dB. NF 2.0 dB at tt and a
        0.6 dB spread are not met. ``doc/front_end.md`` and ``doc/trim.md`` give the three attempts
        at each and why they stop there (Lg's loss and Rb at the die temperature).
-     - rf: NF 2.28 dB at tt, 2.74 dB at ss_hot, S22 no worse than -13.2 dB (ff_cold). trim: spread
-       0.87 to 0.93 dB after trim at every process of ``make trim-table``. headroom: 3.2 dB of
+     - rf: NF 2.45 dB at tt, S22 no worse than -12 dB. trim: spread 0.87 to 0.93 dB after trim at
+       every process of ``make trim-table`` (schematic). headroom: 3.2 dB of
        compression at -20 dBm (schematic).
    * - F2
      - IB_LNA moved 14 % and M1's current 30 % from 1.62 to 1.98 V. The core had no self-cascode.
@@ -155,9 +156,11 @@ detector extracted (the LNA with M1's gate resistance estimate) unless a line sa
    * - D1
      - Halving Ctot raises Rb's noise share unless Rb rises, and Rb (100 pF + Ctot) sets start-up.
      - high
-     - Rb is 3.4 kohm, 9 % of the output noise at tt. A switch around Rb did not shorten start-up,
-       because IB_LNA itself moves until the ramp ends (``doc/failure_rb_startup_switch.md``).
-     - startup: 1.47 us at ss_cold, the worst corner.
+     - Rb is 2.4 kohm, about 12 % of the output noise at tt. A switch around Rb did not shorten
+       start-up, because IB_LNA itself moves until the ramp ends (``doc/failure_rb_startup_switch.md``),
+       and the drawn PTAT starts later still (``doc/failure_startup_drawn_ptat.md``).
+     - startup: 1.78 us at ss_cold, the worst corner. ``make crossings``: DC blocks above 100 pF miss
+       start-up (``doc/crossings.md``).
    * - D2
      - Once a block is drawn, a fault patched into its schematic only changes the LVS reference.
      - high
@@ -176,7 +179,8 @@ detector extracted (the LNA with M1's gate resistance estimate) unless a line sa
      - M1's gate is contacted at both ends of every finger. The remaining 4.0 ohm, estimated from the
        drawn geometry, is added to the LNA's extraction by ``layout/gate_estimate.py``
        (``make gate-estimate``).
-     - rf on the extraction with the estimate: NF 2.28 dB at tt.
+     - rf on the extraction with the estimate: NF 2.45 dB at tt; the 4 ohm cost 0.05 dB on the
+       schematic.
    * - D5
      - Cutting the follower's current for S22 brings its clipping lower.
      - medium, stretch rows

@@ -29,23 +29,26 @@ with Rb at 4.3 kohm, the tank re-matched each time and the first-cut PTAT at cod
 Rb feeds the gate from the mirror diode, which is bypassed by 10 pF. Its noise adds about
 |Rs + jX|^2 / (Rs Rb) to F, where X = 1/(w Ctot) - w Ls is now near 130 ohm, so the smaller Ctot
 made Rb's share grow. Rb (100 pF + Ctot) is also the time constant that the gate charges with at
-start-up. Rb is 3.4 kohm, 9 % of the output noise at tt. The self-cascode PTAT reaches its full
-current later in the ramp at ss_cold than the first cut did, and with 4.3 kohm start-up took 2.17 us
-there. At 3.4 kohm it settles 1.56 us after the end of the ramp (extracted LNA, buffer and detector).
-At 8.6 kohm NF would be about 0.2 dB lower but start-up takes 4.2 us, and a start-up switch around Rb
-did not help (`doc/failure_rb_startup_switch.md`).
+start-up. Rb is 2.4 kohm, about 12 % of the output noise at tt. The self-cascode PTAT reaches its
+full current late in the ramp at ss_cold, and once it was drawn later still, so the gate has little
+time to charge the DC block before the ramp ends. With every block drawn, start-up at ss_cold took
+2.41 us at 3.4 kohm and takes 1.78 us at 2.4 kohm (`doc/failure_startup_drawn_ptat.md`). At 8.6 kohm
+NF would be about 0.35 dB lower but start-up takes over 4 us, and a start-up switch around Rb did not
+help (`doc/failure_rb_startup_switch.md`).
 
 ## NF against the 2.0 dB aim
 
-The aim for NF at tt was 2.0 dB. It is not met. The best figure is 2.28 dB at tt and 2.74 dB at
-ss_hot (rf on the extraction with M1's gate resistance, the worst corner within the 3.5 dB aim).
+The aim for NF at tt was 2.0 dB. It is not met. The committed design gives 2.45 dB at tt (rf on the
+extraction of every block, with M1's gate resistance), and the best figure reached on the way was
+2.28 dB with Rb at 3.4 kohm and the PTAT on its schematic. The worst corner, ss_hot, stays within
+the 3.5 dB aim.
 Three attempts were made:
 
 | attempt | change | NF at tt | why it stops there |
 |---|---|---|---|
 | 1 | Ctot from 5.5 to 2.7 pF, M1 from 4 to 5 mA, the follower's diode filtered | 3.04 to 2.25 dB (schematic) | Lg's loss is then 18 % of the output noise and M1 10 %, near their least sum |
 | 2 | Rb from 4.3 to 8.6 kohm, with and without a start-up switch around it | 2.09 dB (schematic) | start-up 4.1 us at ss_cold, against 2 us |
-| 3 | Rb back to 3.4 kohm for the later-starting self-cascode PTAT, layout parasitics, gate resistance, Lg and Ls re-matched | 2.28 dB (extracted) | the lower Rb, the parasitics and the gate resistance cost more than the re-match regains, 0.03 dB net |
+| 3 | Rb back to 3.4 and then 2.4 kohm for the later-starting drawn PTAT, layout parasitics, gate resistance, Lg and Ls re-matched | 2.28 dB at 3.4 kohm, 2.45 dB at 2.4 kohm (extracted) | start-up at ss_cold leaves no room for a larger Rb |
 
 Lg's Q of 10 sets the floor: its 52 nH carry 13 ohm of loss in series with the 50 ohm port, worth
 about 1 dB by itself. Only a larger Ctot shortens Lg, and that raises M1's share faster.

@@ -167,3 +167,31 @@ We keep to a few conventions so that the scripts stay readable:
 track. Its `[[fault]]` entry in `signoff/bukaro_core.toml` rebuilds with `make layout` and expects
 `lvs` to fail. In `signoff run signoff/bukaro_core.toml` it is caught: the layout has 20 nets against
 the schematic's 19, with the follower's source on a net of its own.
+
+## The PTAT block as drawn
+
+`layout/bukaro_ptat.tcl` draws the bias block as rows of matched groups on a common pitch, with a
+bus of one metal3 line per net east of the rows. Each group interleaves the fingers of the devices
+that must match, with a dummy column at each end: the output mirrors on po (IB_LNA and IB_BUF, 21
+fingers each, with the IB_CAS, IB_DET and IB_TEST copies), the I2 mirror with the DAC's sources, the
+steered outputs on pq, the core's pMOS mirror, and the DAC's sinks with the nMOS copies on nc. Every
+code step is made of the same unit finger, so the DAC's steps match as its finger counts do. The
+self-cascode PTAT pair (XMN1 against XMN2, 1:8) is one row of 36 single-finger columns with a dummy
+at each end, XMN1 at columns 5, 14, 23 and 32, so both centroids sit on the middle of the row. The
+single devices (start-up, follower of the I2 loop, inverters, test-bus switches) stand in a row of
+their own, and XR1 and XR2 lie side by side in the same orientation, each between two dummies, so
+their ratio holds over the resistor corner.
+
+## Areas
+
+From the lvs check of `signoff run signoff/bukaro_core.toml` (the drawn cells' bounding boxes):
+
+| block | area (um^2) |
+|---|---|
+| bukaro_lna | 35511 |
+| bukaro_buf | 2600 |
+| bukaro_det | 4640 |
+| bukaro_ptat | 80377 |
+
+`doc/bukaro_core.png` shows the four leaves side by side (`$PYTHON_EXE layout/snapshot.py bukaro_lna
+bukaro_buf bukaro_det bukaro_ptat`), and each block has its own picture in `doc/`.
