@@ -108,7 +108,8 @@ The first cut met every locked row but the model's on the schematic. Its review 
 margins were thin, and a second reading of the repairs (D1 to D5) looked for faults between them.
 F1 to F5 and D1 to D5 below are those findings. The figures in the last column come from
 ``signoff sim signoff/bukaro.toml BENCH --corner C`` on the committed tree, with the LNA, buffer and
-PTAT extracted (the LNA with M1's gate resistance estimate) unless a line says otherwise.
+detector extracted (the LNA with M1's gate resistance estimate) and the PTAT on its schematic, unless
+a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +165,10 @@ PTAT extracted (the LNA with M1's gate resistance estimate) unless a line says o
    * - D2
      - Once a block is drawn, a fault patched into its schematic only changes the LVS reference.
      - high
-     - The start-up fault patches the same slip into the PTAT's schematic and layout script, with
-       ``build = "make layout"``.
-     - the start-up fault of ``signoff run signoff/bukaro.toml``
+     - The start-up fault wires the injector's drain to VSS in the PTAT's schematic and layout script
+       alike, with ``build = "make layout"``, so LVS still matches and an extraction carries it.
+     - the start-up fault of ``signoff run signoff/bukaro.toml``. The whole-front-end rows still
+       simulate the PTAT's schematic (``ptat_extracted_rows`` in ``signoff/pending``).
    * - D3
      - The DAC's steered current is a small difference, so any core error grows in IB_LNA, and the
        sinks sat at a node that follows VDD.
