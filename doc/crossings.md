@@ -7,6 +7,10 @@ extracted (the LNA with M1's gate resistance estimate) and the PTAT block on its
 named "own deck" take the netlists that `signoff sim` simulated at tt and read the kit's models from
 `$PDK_ROOT` with the passives moved against the transistors, since no configured corner does that.
 
+Rb was 3.4 kohm in that run. It was lowered to 2.4 kohm afterwards (`doc/failure_startup_drawn_ptat.md`)
+and the crossings were not run again. A smaller Rb charges the input DC block faster, so the R1
+figures below are the slower case, and the application condition drawn from them stands.
+
 ## Results
 
 | crossing | bench | run | figures |
