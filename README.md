@@ -22,32 +22,52 @@ envelope detector reads the gain on an analog test bus. There is no logic.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run
-signoff/bukaro.toml` of the committed tree, with the package model and the code that the production
-trim picked at each corner (011 everywhere in the first-cut table). The worst corner is named.
+Every figure below comes from one `signoff run signoff/bukaro.toml` of `.ci/run` on a fresh clone of
+commit c2819c3, with the package model and the code that the production trim picked at each corner
+(011, and 010 at ff_cold). The LNA, buffer and detector are simulated from their extraction (the LNA
+with M1's gate resistance estimate); the PTAT block is drawn but the rows still simulate its
+schematic (`ptat_extracted_rows` in `signoff/pending`), so signoff calls every row "met on the
+schematic". The worst corner is named.
 
 | row | limit | tt | worst | worst corner |
 |---|---|---|---|---|
-| S21 (dB) | at least 15 | 21.2 | 19.2 | ss_cold |
-| NF (dB) | at most 4.5 | 3.0 | 3.97 | ss_hot |
-| S11 (dB) | at most -8 | -31.2 | -15.5 | ss_cold |
-| least mu, 10 MHz to 10 GHz | at least 1 | 1.095 | 1.078 | ff_cold |
-| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.87 | 0.93 | ss_hot |
-| detector error at -35 dBm (dB) | at most 2 | 0.44 | 0.55 | ss_hot |
-| start-up after a 10 us ramp (us) | at most 2 | 0.04 | 0.16 | ss_cold |
+| S21 (dB) | at least 15 | 18.96 | 18.12 | ss_cold |
+| NF (dB) | at most 4.5 | 2.45 | 2.90 | ss_hot |
+| S11 (dB) | at most -8 | -26.1 | -15.6 | ff_cold |
+| least mu, 10 MHz to 10 GHz | at least 1 | 1.139 | 1.115 | ff_cold |
+| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.885 | 0.892 | ff_cold |
+| detector error at -35 dBm (dB) | at most 2 | 0.53 | 0.85 | ss_hot |
+| start-up after a 10 us ramp (us) | at most 2 | 1.15 | 1.15 | tt |
 | power, test mode off (mW) | at most 18 | 16.1 | | tt only |
 | model gain error (dB) | at most 0.5 | | | not built |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) with high resistors
-and capacitors, and ff_cold (1.98 V, -40 C) with low ones. The NF spread before trim (code 000) is
-0.93 to 1.04 dB in the same run. `signoff run` ends SIGNOFF OPEN: what is not built yet (the
-Verilog-A model, the mismatch rows, the crossings, the layout, the sweeps and the datasheet) is
-listed in `signoff/pending`, which CI prints.
+and capacitors, and ff_cold (1.98 V, -40 C) with low ones. In the same run the NF spread before trim
+(code 000) is 0.915 to 0.923 dB, S22 is -18.5 dB at tt and no worse than -13.2 dB (ff_cold), and
+the 30-sample mismatch rows at tt hold (S21 at least 18.2 dB, NF at most 2.53 dB, S11 at most
+-24.8 dB, detector error at most 0.55 dB, start-up at most 1.24 us; the spread at most 0.93 dB over
+10 samples). Power at tt and 1.98 V is 18.0 mW, and with every block drawn start-up at ss_cold is
+1.78 us (`signoff sim ... --corner C`, one die). `signoff run` ends SIGNOFF OPEN with model_gain as
+the only open row; the start-up fault is caught. `signoff run signoff/bukaro_core.toml` ends SIGNOFF
+PASS: DRC and LVS of the four leaves, their block rows on the extraction, and the layout fault
+caught by LVS.
+
+| block | area (um^2) |
+|---|---|
+| bukaro_lna | 35511 |
+| bukaro_buf | 2600 |
+| bukaro_det | 4640 |
+| bukaro_ptat | 80377 |
+
+`.ci/run` took 1250 s (21 minutes) on the 8-core machine here, most of it in testmode's 30 mismatch
+samples. What is not built or not met (the model, the sweeps, the datasheet, the PTAT's extraction
+in the whole-front-end rows, and two aims of the repairs) is listed in `signoff/pending`, which CI
+prints.
 
 ## Commands
 
 ```
-make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the core, runs the rf bench, prints "S21 19.1 dB, NF 2.3 dB, S11 -23.5 dB (extracted ...)"
+make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the core, runs the rf bench, prints "S21 19.0 dB, NF 2.5 dB, S11 -26.1 dB (extracted ...)"
 make test                            # draws and extracts the core, pytest, signoff run on both configurations, prints signoff/pending
 ```
 
