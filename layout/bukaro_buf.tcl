@@ -3,18 +3,6 @@
 source [file join [file dirname [info script]] lib draw.tcl]
 open_block bukaro_buf
 
-# A source or drain strip of a finger array taken up to metal2: the strip is widened to 0.26 um
-# over the vias, and the metal2 runs on from the vias to y_end.
-proc strap {x y0 y1 y_end} {
-    vwire m1 $x [expr {$y0 - 0.03}] [expr {$y1 + 0.03}] 0.26
-    vwire via1 $x $y0 $y1 0.26
-    vwire m2 $x [expr {min($y0 - 0.03, $y_end)}] [expr {max($y1 + 0.03, $y_end)}] 0.26
-}
-
-proc strip_x {centre pitch fingers index} {
-    return [expr {$centre + ($index - $fingers / 2.0) * $pitch}]
-}
-
 # ---------------------------------------------------------------- place
 
 # filter capacitor, two 1 pF units side by side

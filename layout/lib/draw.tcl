@@ -85,6 +85,18 @@ proc via12 {x y {along v}} {
 }
 
 # A port: its metal, a label on that metal, and the port flag.
+# A source or drain strip of a finger array taken up to metal2: the strip is widened to 0.26 um
+# over the vias, and the metal2 runs on from the vias to y_end.
+proc strap {x y0 y1 y_end} {
+    vwire m1 $x [expr {$y0 - 0.03}] [expr {$y1 + 0.03}] 0.26
+    vwire via1 $x $y0 $y1 0.26
+    vwire m2 $x [expr {min($y0 - 0.03, $y_end)}] [expr {max($y1 + 0.03, $y_end)}] 0.26
+}
+
+proc strip_x {centre pitch fingers index} {
+    return [expr {$centre + ($index - $fingers / 2.0) * $pitch}]
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
