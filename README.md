@@ -23,7 +23,7 @@ envelope detector reads the gain on an analog test bus. There is no logic.
 ## Results
 
 Every figure below comes from one `signoff run signoff/bukaro.toml` of `.ci/run` on a fresh clone of
-commit c2819c3, with the package model and the code that the production trim picked at each corner
+commit c2819c3 (the layout scripts changed after it only by moving two shared procedures), with the package model and the code that the production trim picked at each corner
 (011, and 010 at ff_cold). The LNA, buffer and detector are simulated from their extraction (the LNA
 with M1's gate resistance estimate); the PTAT block is drawn but the rows still simulate its
 schematic (`ptat_extracted_rows` in `signoff/pending`), so signoff calls every row "met on the
