@@ -17,8 +17,8 @@ XMN2a xmn2_mid nb ns VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4
 XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.12 ; near 8.3 kohm, sets the 10 uA core current
 
 * start-up
-XMstartup_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, two long devices in series keep it near 0.5 uA
-XMstartup_pull2 st VSS pull VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the pull-up
+XMstartup_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up near 1.1 uA, enough to lift st and its wiring during a 10 us ramp
+XMstartup_pull2 st VSS pull VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the pull-up
 XMstartup_sense st nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; as XMN1a, sinks far more than the pull-up once the core runs
 XMstartup_inject pb st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only has to pull pb below VDD by a pMOS threshold
 

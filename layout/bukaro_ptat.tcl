@@ -535,8 +535,8 @@ foreach {name w gate source} {
 } {
     set x [expr {[single $name sky130_fd_pr__pfet_01v8_lvt [expr {$x + 0.9}] $device_bottom $w 0.35 1 [list pq $source] $gate] + 0.6}]
 }
-set x [expr {[single XMstartup_pull1 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 10.9}] $device_bottom 0.42 20 1 {VDD pull} VSS] + 0.6}]
-set x [expr {[single XMstartup_pull2 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 10.9}] $device_bottom 0.42 20 1 {pull st} VSS] + 0.6}]
+set x [expr {[single XMstartup_pull1 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 5.9}] $device_bottom 0.42 10 1 {VDD pull} VSS] + 0.6}]
+set x [expr {[single XMstartup_pull2 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 5.9}] $device_bottom 0.42 10 1 {pull st} VSS] + 0.6}]
 foreach {name output input} {XMinvp0 trim0_n TRIM0 XMinvp1 trim1_n TRIM1 XMinvp2 trim2_n TRIM2 XMinvp_tsel tsel_n TSEL} {
     set x [expr {[single $name sky130_fd_pr__pfet_01v8 [expr {$x + 0.8}] $device_bottom 0.84 0.15 1 [list VDD $output] $input] + 0.6}]
 }
