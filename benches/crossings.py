@@ -3,6 +3,8 @@
 Runs through signoff sim where a configured corner carries the crossing, and as its own deck where
 the passives move against the transistors, which no configured corner does.
 """
+import csv
+import io
 import re
 import subprocess
 import sys
@@ -18,7 +20,8 @@ FIGURES = ("s21_db", "nf_db", "s11_db", "s22_db", "mu_min", "t_start_us", "det_e
 SIGNOFF_RUNS = [
     ("R1 DC blocks 1 nF", "startup", "ss_cold", {"board_cdc": "1n"}),
     ("R1 DC blocks 16 nF", "startup", "ss_cold", {"board_cdc": "16n"}),
-    *((f"R1 DC blocks {value}", "startup", "ss_cold", {"board_cdc": value}) for value in ("150p", "220p", "330p", "470p")),
+    *((f"R1 DC blocks {value}", "startup", "ss_cold", {"board_cdc": value}) for value in ("100p", "110p", "120p", "150p", "220p", "470p")),
+    *((f"supply ramp {value} us", "startup", corner, {"ramp_us": value}) for value in ("1", "100") for corner in ("ss_cold", "tt")),
     ("R7 code 011", "rf", "ss_cold", {"forced_code": "3"}),
     ("R7 code 100", "rf", "ss_cold", {"forced_code": "-4"}),
     *((f"ff 1.62 V 85 C", bench, "ff_cold", {"vdd": "1.62", "temp": "85"}) for bench in ("rf", "startup", "testmode")),
@@ -33,6 +36,7 @@ OWN_RUNS = [
 ]
 OWN_BENCHES = ("rf", "startup")
 OUT = deck.ROOT / "build" / "crossings"
+TABLE = OUT / "crossings.csv"
 
 
 def figures(text):
@@ -82,11 +86,18 @@ def main():
     rows += [own_run(*run, bench) for run in OWN_RUNS for bench in OWN_BENCHES]
     print("| crossing | bench | run | figures |")
     print("|---|---|---|---|")
+    table = io.StringIO()
+    writer = csv.writer(table, lineterminator="\n")
+    writer.writerow(["crossing", "bench", "run", "figure", "value"])
     for name, bench, where, found in rows:
         if not found:
             raise RuntimeError(f"{name} {bench}: no figures")
         shown = ", ".join(f"{key} {value:g}" for key, value in found.items())
         print(f"| {name} | {bench} | {where} | {shown} |")
+        writer.writerows([name, bench, where, key, f"{value:g}"] for key, value in found.items())
+    OUT.mkdir(parents=True, exist_ok=True)
+    TABLE.write_text(table.getvalue())
+    print(f"wrote {TABLE.relative_to(deck.ROOT)}")
 
 
 if __name__ == "__main__":

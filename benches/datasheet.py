@@ -1,0 +1,423 @@
+"""make datasheet: doc/datasheet.md and its plots from the last signoff run, the sweeps and the crossings."""
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import detector, noise, trim, values  # noqa: E402
+from meas.raw import RawFileError, read_raw  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "signoff" / "bukaro"
+SPEC = RUN / "spec"
+SWEEPS = ROOT / "build" / "sweeps"
+CROSSINGS = ROOT / "build" / "crossings" / "crossings.csv"
+POWER_RUN = ROOT / "build" / "signoff" / "bukaro.sim.power" / "spec" / "values.csv"
+DOC = ROOT / "doc"
+OUTPUT = DOC / "datasheet.md"
+
+TRIM_TEMPERATURES = (-40, -15, 10, 27, 55, 85)
+# the trim bench's corners at 1.8 V, named by their process and passives
+PROCESS_CORNERS = {"tt": "tt", "ss_hot": "ss, high R and C", "ff_cold": "ff, low R and C"}
+POWER_SUPPLIES = (1.62, 1.8, 1.98)
+POWER_TEMPERATURES = (-40, 27, 85)
+STARTUP_LIMIT_US = 2.0
+
+PINS = [
+    ("VDD, VSS", "supply", "1.62 to 1.98 V, one supply"),
+    ("RFIN", "RF in", "gate of M1, biased on core through Rb, DC-blocked on the board"),
+    ("LSRC", "RF", "source of M1, to the board's degeneration inductor Ls"),
+    ("LTANK", "RF", "cascode drain and follower gate, to the board's tank inductor Ld from VDD"),
+    ("RFOUT", "RF out", "follower source, near 50 ohm, DC-blocked on the board"),
+    ("TRIM2..TRIM0", "static", "PTAT slope code in two's complement (000 centre, 100 is -4, 011 is +3)"),
+    ("TSEL", "static", "0 normal (ATB sources IB_TEST), 1 test (ATB carries the detector's hold node)"),
+    ("ATB", "analog", "test bus, held at 0.9 V by the tester at TSEL=0, read by a 1 Mohm, 10 pF meter at TSEL=1"),
+]
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def fail(message):
+    raise DatasheetError(message)
+
+
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+# the last signoff run, and that it ran this tree
+def run_report():
+    path = RUN / "report.json"
+    if not path.exists():
+        fail(f"{path.relative_to(ROOT)} is missing: run `signoff run signoff/bukaro.toml` first")
+    report = json.loads(path.read_text())
+    changed = []
+    for name, digest in report.get("inputs", {}).items():
+        source = (ROOT / name).resolve()
+        if not source.exists() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        fail(f"the last signoff run read other versions of {', '.join(changed[:4])}: run it again")
+    return report
+
+
+def limit_rows():
+    rows = []
+    for path, locked in (("signoff/bukaro.limits.toml", True), ("signoff/bukaro.toml", False)):
+        for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            rows.append({**spec, "locked": locked})
+    return rows
+
+
+def limit_text(spec):
+    unit = f" {spec.get('unit', '')}".rstrip()
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    return f"at most {spec['max']:g}{unit}"
+
+
+def netlist_words(figure):
+    return figure.netlist
+
+
+def results_table(figures, rows, locked, stretch=False):
+    lines = ["| row | limit | tt | worst | worst at | netlist |", "|---|---|---|---|---|---|"]
+    for spec in rows:
+        if spec["locked"] != locked or bool(spec.get("stretch")) != stretch or spec.get("samples"):
+            continue
+        bound = "min" if "min" in spec else "max"
+        try:
+            typical, worst = values.typical_and_worst(figures, spec["name"], bound)
+        except values.ValuesError:
+            lines.append(f"| {spec['name']} | {limit_text(spec)} | not run | | | |")
+            continue
+        shown = f"{typical.value:.4g}" if typical else ""
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | {shown} | {worst.value:.4g} | {worst.where} | "
+                     f"{netlist_words(worst)} |")
+    return "\n".join(lines)
+
+
+def mismatch_table(figures, rows):
+    lines = ["| row | limit | samples | least | greatest |", "|---|---|---|---|---|"]
+    for spec in rows:
+        if not spec.get("samples"):
+            continue
+        found = values.of_row(figures, spec["name"])
+        numbers = [figure.value for figure in found]
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | {len(found)} | {min(numbers):.4g} | "
+                     f"{max(numbers):.4g} |")
+    return "\n".join(lines)
+
+
+# power over supply and temperature at tt
+def power_table():
+    command = ["signoff", "sim", "signoff/bukaro.toml", "power", "--corner", "tt", "--samples", "0",
+               "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in POWER_SUPPLIES),
+               "--at", "temp=" + ",".join(f"{temp:g}" for temp in POWER_TEMPERATURES)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if not POWER_RUN.exists() or "row power" not in done.stdout:
+        fail(f"{' '.join(command)} gave no power figures:\n{done.stdout[-600:]}{done.stderr[-600:]}")
+    found = {}
+    for figure in values.of_row(values.load(POWER_RUN), "power"):
+        settings = dict(re.findall(r"(\w+)=([-0-9.]+)", figure.where))
+        found[(float(settings["vdd"]), float(settings["temp"]))] = figure
+    header = "| supply | " + " | ".join(f"{temp} C" for temp in POWER_TEMPERATURES) + " |"
+    lines = [header, "|---|" + "---|" * len(POWER_TEMPERATURES)]
+    for vdd in POWER_SUPPLIES:
+        try:
+            cells = [f"{found[(vdd, float(temp))].value:.1f}" for temp in POWER_TEMPERATURES]
+        except KeyError:
+            fail(f"power at {vdd} V is missing from {POWER_RUN.relative_to(ROOT)}")
+        lines.append(f"| {vdd:g} V | " + " | ".join(cells) + " |")
+    netlist = netlist_words(next(iter(found.values())))
+    return "\n".join(lines), " ".join(command), netlist
+
+
+# trim table and NF against temperature
+def trim_section():
+    table = trim.load_thresholds(ROOT / "data" / "trim_thresholds.spice")
+    lines = ["| IB_TEST reading at 27 C, 1.8 V | code | TRIM2..0 |", "|---|---|---|"]
+    bounds = [None, *table.edges, None]
+    for index, code in enumerate(table.codes):
+        low, high = bounds[index], bounds[index + 1]
+        if low is not None and low >= 1000:
+            continue
+        span = (f"below {high:.3f} uA" if low is None else
+                f"{low:.3f} uA and above" if high is None or high >= 1000 else f"{low:.3f} to {high:.3f} uA")
+        bits = "".join(str(bit) for bit in trim.code_bits(code))
+        lines.append(f"| {span} | {code:+d} | {bits} |")
+    return "\n".join(lines)
+
+
+def nf_curves(corner):
+    folder = SPEC / "trim" / f"{corner}_vdd_1.8"
+    curves = {}
+    for label in ("picked", "000"):
+        curve = []
+        for temp in TRIM_TEMPERATURES:
+            path = folder / f"trim_{label}_{temp + 100}.raw"
+            try:
+                inoise = read_raw(path)[0].vectors["inoise_spectrum"]
+            except (OSError, RawFileError, KeyError, IndexError) as error:
+                fail(f"{path.relative_to(ROOT)}: {error}")
+            curve.append(float(noise.nf_db_from_inoise(inoise)[0]))
+        curves[label] = curve
+    return curves
+
+
+def plot_nf_trim():
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+    spreads = []
+    for (corner, name), color in zip(PROCESS_CORNERS.items(), ("tab:blue", "tab:red", "tab:green")):
+        curves = nf_curves(corner)
+        axis.plot(TRIM_TEMPERATURES, curves["picked"], "o-", color=color, label=f"{name}, picked code")
+        axis.plot(TRIM_TEMPERATURES, curves["000"], "s--", color=color, label=f"{name}, code 000")
+        spreads.append((name, max(curves["picked"]) - min(curves["picked"]),
+                        max(curves["000"]) - min(curves["000"])))
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("NF at 401.635 MHz (dB)")
+    axis.set_title("NF against temperature, 1.8 V, before (000) and after trim")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_nf_trim.png")
+    plt.close(figure)
+    return spreads
+
+
+def plot_startup():
+    path = SPEC / "startup" / "ss_cold" / "startup_wave.raw"
+    try:
+        plot = read_raw(path)[0]
+        time = np.real(plot.vectors["time"])
+        supply = np.real(plot.vectors["v(vboard)"])
+        ls_current = np.real(plot.vectors["ls_current"])
+        rest_current = np.real(plot.vectors["rest_current"])
+    except (OSError, RawFileError, KeyError, IndexError) as error:
+        fail(f"{path.relative_to(ROOT)}: {error}")
+    figure, current_axis = plt.subplots(figsize=(8, 5), dpi=100)
+    current_axis.plot(time * 1e6, ls_current * 1e3, label="M1 (current in Ls)")
+    current_axis.plot(time * 1e6, rest_current * 1e3, label="rest of the supply current")
+    current_axis.set_xlabel("time (us)")
+    current_axis.set_ylabel("current (mA)")
+    supply_axis = current_axis.twinx()
+    supply_axis.plot(time * 1e6, supply, color="gray", linestyle=":", label="board supply")
+    supply_axis.set_ylabel("board supply (V)")
+    current_axis.set_title("Start-up at ss_cold (1.62 V, -40 C), 10 us supply ramp")
+    current_axis.grid(True, alpha=0.3)
+    handles = current_axis.get_legend_handles_labels()[0] + supply_axis.get_legend_handles_labels()[0]
+    current_axis.legend(handles, [handle.get_label() for handle in handles], fontsize=8, loc="center right")
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_startup.png")
+    plt.close(figure)
+
+
+def plot_detector():
+    curve = detector.load_curve(ROOT / "data" / "detector_cal.spice")
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+    for temp, dv_mv, amp_mv in zip(curve.temps, curve.dv_mv, curve.amp_mv):
+        axis.loglog(amp_mv, dv_mv, "o-", label=f"{temp:g} C")
+    axis.set_xlabel("tone amplitude at RFOUT (mV)")
+    axis.set_ylabel("ATB step, tone on minus off (mV)")
+    axis.set_title("Detector step against tone amplitude (tt, 1.8 V)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_detector.png")
+    plt.close(figure)
+
+
+# application conditions from the crossings
+def crossings():
+    if not CROSSINGS.exists():
+        fail(f"{CROSSINGS.relative_to(ROOT)} is missing: run `make crossings` first")
+    with open(CROSSINGS, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    dc_blocks, ramps = [], []
+    for record in records:
+        if record["figure"] != "t_start_us":
+            continue
+        block = re.search(r"board_cdc=(\S+)", record["run"])
+        ramp = re.search(r"ramp_us=(\S+)", record["run"])
+        if block:
+            dc_blocks.append((spice_number(block[1]), float(record["value"])))
+        if ramp:
+            ramps.append((record["run"].split()[0], float(ramp[1]), float(record["value"])))
+    if not dc_blocks or not ramps:
+        fail(f"{CROSSINGS.relative_to(ROOT)} has no DC block or supply ramp runs")
+    return sorted(dc_blocks), sorted(ramps)
+
+
+def spice_number(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def application_section():
+    dc_blocks, ramps = crossings()
+    met = [capacitance for capacitance, start in dc_blocks if start <= STARTUP_LIMIT_US]
+    missed = [capacitance for capacitance, start in dc_blocks if start > STARTUP_LIMIT_US]
+    largest = max(met) if met else 0
+    lines = ["| input DC block | start-up at ss_cold |", "|---|---|"]
+    for capacitance, start in dc_blocks:
+        shown = "none within 20 us" if start >= 99 else f"{start:.2f} us"
+        lines.append(f"| {capacitance * 1e12:g} pF | {shown} |")
+    ramp_lines = ["| supply ramp | corner | start-up after the ramp |", "|---|---|---|"]
+    for corner, ramp_us, start in ramps:
+        ramp_lines.append(f"| {ramp_us:g} us | {corner} | {start:.2f} us |")
+    text = [
+        f"The bias of M1's gate charges the input DC block through Rb, so start-up slows as that block "
+        f"grows. Start-up within {STARTUP_LIMIT_US:g} us at ss_cold holds up to {largest * 1e12:g} pF"
+        + (f" and is missed from {min(missed) * 1e12:g} pF." if missed else "."),
+        f"The input DC block must be {largest * 1e12:g} pF or less. The output DC block takes no part in start-up.",
+        "",
+        "\n".join(lines),
+        "",
+        "Start-up is counted from the end of the supply ramp (the bench's 10 us ramp unless stated).",
+        "",
+        "\n".join(ramp_lines),
+    ]
+    return "\n".join(text)
+
+
+def sweeps_section():
+    return "(sweeps)"
+
+
+def write(report):
+    figures = values.load(SPEC / "values.csv")
+    rows = limit_rows()
+    power, power_command, power_netlist = power_table()
+    spreads = plot_nf_trim()
+    plot_startup()
+    plot_detector()
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
+    spread_lines = ["| process and passives | spread after trim | spread with code 000 |", "|---|---|---|"]
+    spread_lines += [f"| {corner} | {after:.3f} dB | {before:.3f} dB |" for corner, after, before in spreads]
+
+    text = f"""# Bukaro datasheet
+
+Generated by `benches/datasheet.py` (`make datasheet`) at commit {commit}{dirty}. Do not edit it;
+run the generator again. The figures come from the last `signoff run signoff/bukaro.toml` in this tree
+(verdict {report['verdict']}; its inputs were checked against the files here), from `make sweeps` and
+from `make crossings`, each named where it is used.
+
+Bukaro is a 401.635 MHz low-noise amplifier hard macro on SKY130 at 1.8 V for a satellite
+data-collection receiver. An inductively degenerated cascode is biased by a PTAT current whose slope
+is trimmed by a 3-bit code, so its noise figure stays nearly flat from -40 to 85 C. A source follower
+drives the 50 ohm output, a self-cascode PTAT reference with start-up sets the bias, and an envelope
+detector reads the gain on an analog test bus.
+
+![core layout](bukaro_core.png)
+
+## Pins
+
+| pin | kind | use |
+|---|---|---|
+""" + "\n".join(f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS) + f"""
+
+TRIM2..TRIM0 and TSEL are static pins with on-core pull-downs, so an open pin reads 0.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| frequency | 401.635 MHz (band 354.2 to 462.5 MHz recorded) |
+| source and load | 50 ohm, through 100 pF DC blocks |
+| board inductors | Lg 52 nH, Ls 0.65 nH, Ld 33 nH, each Q = 10 at 401.635 MHz |
+| bond wires | 1 nH and 0.1 ohm on every pin, 0.2 pF on each RF pad |
+
+The rows are judged at four corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss,
+1.62 V, -40 C), both with high resistors and capacitors, and ff_cold (ff, 1.98 V, -40 C) with low
+ones. Every figure is taken with the code that the production trim picks at that corner.
+
+## Performance
+
+The specification's rows at tt and at their worst corner, from the last signoff run. The netlist
+column says whether the blocks were simulated from their extraction or in part from a schematic.
+
+{results_table(figures, rows, locked=True)}
+
+Stretch rows of the specification (printed, no limit binds):
+
+{results_table(figures, rows, locked=True, stretch=True)}
+
+The project's own rows:
+
+{results_table(figures, rows, locked=False)}
+
+Fixed-seed mismatch samples at tt:
+
+{mismatch_table(figures, rows)}
+
+## Power
+
+Supply power at tt with test mode off and the picked code, in mW (`{power_command}`, {power_netlist}).
+The bias is PTAT by design, so the power rises with temperature; the specification's limit of 18 mW
+applies at tt and 27 C.
+
+{power}
+
+## Trim
+
+The tester trims each die once at 27 C and 1.8 V. With TSEL = 0 it holds ATB at 0.9 V and reads the
+current IB_TEST that flows into it, then sets TRIM2..TRIM0 from the table below
+(`data/trim_thresholds.spice`, written by `make trim-table`). Code 000 is the untrimmed setting.
+
+{trim_section()}
+
+![NF against temperature](datasheet_nf_trim.png)
+
+NF spread from -40 to 85 C at 1.8 V, from the trim bench of the same signoff run:
+
+{chr(10).join(spread_lines)}
+
+## Test mode
+
+With TSEL = 1 and a -35 dBm tone at RFIN, the detector's hold node is on ATB. The step in the ATB
+reading between tone on and tone off gives the tone's amplitude at RFOUT through the curve in
+`data/detector_cal.spice` (made at tt, 1.8 V, on the detector's extraction), and so the gain.
+
+![detector step](datasheet_detector.png)
+
+## Application conditions
+
+{application_section()}
+
+![start-up at ss_cold](datasheet_startup.png)
+
+## Sweeps
+
+{sweeps_section()}
+"""
+    OUTPUT.write_text(text)
+
+
+def main():
+    try:
+        write(run_report())
+    except (DatasheetError, values.ValuesError, trim.TrimFileError, detector.DetectorCurveError) as error:
+        sys.exit(f"datasheet: {error}")
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
