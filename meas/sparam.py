@@ -1,4 +1,6 @@
 """S-parameters from port voltages, and Edwards-Sinsky stability."""
+from pathlib import Path
+
 import numpy as np
 
 
@@ -36,3 +38,45 @@ def db(value):
     if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
         raise ValueError("cannot take dB of a zero or non-finite value")
     return 20 * np.log10(magnitude)
+
+
+def merge_sweeps(*sweeps):
+    """One sweep from several (frequency, s) pairs, sorted, a frequency met twice kept once."""
+    if not sweeps:
+        raise ValueError("no sweep to merge")
+    frequencies, blocks = [], []
+    for frequency, s in sweeps:
+        frequency = np.asarray(frequency, dtype=float)
+        s = np.asarray(s, dtype=complex)
+        if frequency.ndim != 1 or s.shape != (2, 2, len(frequency)):
+            raise ValueError(f"a sweep of {frequency.shape} points needs s of shape "
+                             f"(2, 2, {len(frequency)}), not {s.shape}")
+        frequencies.append(frequency)
+        blocks.append(s)
+    frequency = np.concatenate(frequencies)
+    s = np.concatenate(blocks, axis=2)
+    order = np.argsort(frequency, kind="stable")
+    frequency, s = frequency[order], s[:, :, order]
+    keep = np.concatenate([[True], np.diff(frequency) > 1e-9 * frequency[1:]])
+    return frequency[keep], s[:, :, keep]
+
+
+def write_touchstone(path, frequency, s, comments=()):
+    """Write a two-port Touchstone file (50 ohm, real and imaginary parts) with scikit-rf."""
+    import skrf
+
+    frequency = np.asarray(frequency, dtype=float)
+    s = np.asarray(s, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) == 0 or s.shape != (2, 2, len(frequency)):
+        raise ValueError(f"s must have shape (2, 2, {len(frequency)}), not {s.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s))):
+        raise ValueError("frequency or s holds a non-finite value")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be above zero and rise")
+    path = Path(path)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                           s=np.moveaxis(s, 2, 0), z0=50, name=path.stem,
+                           comments="\n".join(comments))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    network.write_touchstone(path.stem, dir=path.parent, skrf_comment=False)
+    return path.with_suffix(".s2p")
