@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract test
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract test sweeps sparams
 
 # Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
@@ -41,6 +41,13 @@ detector-cal: setup layout
 
 crossings: setup
 	$(PYTHON) benches/crossings.py
+
+# long runs, not in CI
+sweeps: setup
+	$(PYTHON) benches/sweeps.py
+
+sparams: setup
+	$(PYTHON) benches/sparams.py
 
 slope:
 	python3 benches/ptat/slope.py
