@@ -18,7 +18,7 @@ setup: $(PYTHON_VENV)/.done
 
 $(PYTHON_VENV)/.done:
 	python3 -m venv $(PYTHON_VENV)
-	$(PYTHON) -m pip install -q numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install -q numpy scipy scikit-rf matplotlib pillow pytest
 	touch $@
 
 sim: setup

@@ -296,7 +296,45 @@ def application_section():
 
 
 def sweeps_section():
-    return "(sweeps)"
+    path = SWEEPS / "summary.csv"
+    if not path.exists():
+        fail(f"{path.relative_to(ROOT)} is missing: run `make sweeps` first")
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        fail(f"{path.relative_to(ROOT)} has no corners")
+    try:
+        iip3 = ["| corner | code | IIP3 | fundamental and IM3 slopes | gain |", "|---|---|---|---|---|"]
+        band = ["| corner | S21 | worst S11 | worst S22 | NF | least mu |", "|---|---|---|---|---|---|"]
+        for record in records:
+            number = {key: float(value) for key, value in record.items() if key not in ("corner", "code")}
+            bits = "".join(str(bit) for bit in trim.code_bits(int(record["code"])))
+            iip3.append(f"| {record['corner']} | {bits} | {number['iip3_iip3_dbm']:.1f} dBm | "
+                        f"{number['iip3_fundamental_slope']:.2f} and {number['iip3_im3_slope']:.2f} | "
+                        f"{number['iip3_gain_db']:.1f} dB |")
+            band.append(f"| {record['corner']} | {number['band_s21_min_db']:.1f} to {number['band_s21_max_db']:.1f} dB | "
+                        f"{number['band_s11_max_db']:.1f} dB | {number['band_s22_max_db']:.1f} dB | "
+                        f"{number['band_nf_min_db']:.2f} to {number['band_nf_max_db']:.2f} dB | {number['band_mu_min']:.3f} |")
+    except (KeyError, ValueError) as error:
+        fail(f"{path.relative_to(ROOT)}: {error}")
+    netlist = "the netlists of the rows (see the netlist column above)"
+    return "\n".join([
+        "Two tones 1 MHz apart at 401.635 MHz, from a power sweep whose fundamental and third-order",
+        f"lines are fitted with slopes 1 and 3 (`make sweeps`, transistors on {netlist}):",
+        "",
+        *iip3,
+        "",
+        "Over the band from 354.2 to 462.5 MHz (`make sweeps`). The specification's limits apply at",
+        "401.635 MHz only.",
+        "",
+        *band,
+        "",
+        "![S-parameters over the band](sparams_band.png)",
+        "",
+        "![S-parameters from 10 MHz to 3 GHz](sparams_wide.png)",
+        "",
+        "A Touchstone file of each corner (`make sparams`) is written under `build/sparams/`.",
+    ])
 
 
 def write(report):
