@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract test
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract model test
 
 # Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
@@ -62,11 +62,26 @@ gate-estimate: layout
 	signoff extract signoff/bukaro_core.toml bukaro_lna
 	python3 layout/gate_estimate.py
 
+# The model is compiled before any sign-off run, since signoff/bukaro.toml loads it into every simulation.
+MODEL_OSDI := build/bukaro.osdi
+MODEL_CORNERS := $(shell python3 -c "import tomllib; print(' '.join(corner['name'] for corner in tomllib.load(open('signoff/bukaro.limits.toml', 'rb'))['corner']))")
+
+$(MODEL_OSDI): model/bukaro.va
+	@mkdir -p build
+	openvaf model/bukaro.va -o $@
+
+# fit and run the model at every corner of the limits, one corner at a time
+model: setup gate-estimate $(MODEL_OSDI)
+	@test -n "$(MODEL_CORNERS)" || { echo "model: no corners in signoff/bukaro.limits.toml" >&2; exit 1; }
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/bukaro.toml model --corner $$corner --samples 0 || exit 1; \
+	done
+
 extract: gate-estimate
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
-test: setup gate-estimate
+test: setup gate-estimate $(MODEL_OSDI)
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
 	signoff run signoff/bukaro_core.toml

@@ -19,10 +19,13 @@ FIT_FREQUENCIES = F0 * np.array([0.8, 0.9, 1.0, 1.1, 1.2])
 PERIOD = 1 / F0
 
 # large-signal run of the transistors: available power at port 1, and the window of 16 periods
-# that follows 24 periods of settling. The cubic terms are fitted up to CUBIC_DBM, where the follower
-# is about 2 dB into compression; past it the follower clips and a cubic no longer describes it.
-LARGE_DBM = (-40, -30, -26, -23, -20)
-CUBIC_DBM = -23
+# that follows 24 periods of settling. Each stage's cubic term is fitted over the levels at which that
+# stage is still within 1 dB of its small-signal gain (and never fewer than the three lowest), since
+# the follower then clips and a cubic no longer describes it. The model's compression is compared
+# with the transistors' at COMPRESSION_DBM.
+LARGE_DBM = (-40, -35, -30, -26, -23, -20)
+WEAK_DB = 1.0
+COMPRESSION_DBM = -23
 LARGE_START, LARGE_STOP = 24 * PERIOD, 40 * PERIOD
 LARGE_NODES = ("v(rfin)", "v(lsrc)", "v(ltank)", "v(rfout)", "v(p2)")
 
@@ -187,17 +190,25 @@ def large_signal(folder):
     return result
 
 
+def weak_levels(gains):
+    """Indices of the levels within WEAK_DB of the lowest level's gain, at least the three lowest."""
+    drop = 20 * np.log10(np.abs(gains[0]) / np.abs(gains))
+    chosen = [index for index, value in enumerate(drop) if value <= WEAK_DB]
+    return sorted(set(chosen) | {0, 1, 2})
+
+
 def cubic_terms(core, phasors):
-    """Cubic terms of M1 and the follower from the stage gains at each tone level up to CUBIC_DBM."""
-    phasors = [level for level, power in zip(phasors, LARGE_DBM) if power <= CUBIC_DBM]
+    """Cubic terms of M1 and the follower from the stage gains at the weakly compressed levels."""
     vgs = np.array([level["v(rfin)"] - level["v(lsrc)"] for level in phasors])
     tank = np.array([level["v(ltank)"] for level in phasors])
     out = np.array([level["v(rfout)"] for level in phasors])
     # The follower's control is V(ltank) - V(rfout) gout / gm, as in the model.
-    follower_control = tank - out * core["gout_follower"] / core["gm_follower"]
-    cubic_m1 = fit.fit_cubic(vgs, tank / vgs)
-    cubic_follower = fit.fit_cubic(follower_control, out / follower_control)
-    return cubic_m1, cubic_follower
+    control = tank - out * core["gout_follower"] / core["gm_follower"]
+    terms = []
+    for amplitude, gain in ((vgs, tank / vgs), (control, out / control)):
+        chosen = weak_levels(gain)
+        terms.append((fit.fit_cubic(amplitude[chosen], gain[chosen]), LARGE_DBM[max(chosen)]))
+    return terms
 
 
 # ---------------------------------------------------------------- the model
@@ -206,7 +217,7 @@ def model_deck(card, temp):
     f1, f2 = F0 - TONE_SPACING / 2, F0 + TONE_SPACING / 2
     amp = np.sqrt(8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
     small = np.sqrt(8 * 50 * 1e-3 * 10 ** (LARGE_DBM[0] / 10))
-    single = np.sqrt(8 * 50 * 1e-3 * 10 ** (CUBIC_DBM / 10))
+    single = np.sqrt(8 * 50 * 1e-3 * 10 ** (COMPRESSION_DBM / 10))
     control = [
         ".control",
         "* S-parameters, each port driven in turn",
@@ -218,7 +229,7 @@ def model_deck(card, temp):
         f"alterparam tone1 = {amp:.9g}", f"alterparam tone2 = {amp:.9g}", "reset",
         f"tran 10p {TWO_TONE_STOP:.6e} 0 10p", "write model_tones.raw v(p2)",
         "",
-        "* one tone at f0, small and at the top of the cubic fit",
+        "* one tone at f0, small and where the compression is compared",
         "alterparam tone2 = 0", f"alterparam tone1_freq = {F0:.6e}",
     ]
     for level, value in (("small", small), ("large", single)):
@@ -267,7 +278,7 @@ def model_figures(folder):
 
 def model_compression(folder):
     gains = []
-    for level, power in (("small", LARGE_DBM[0]), ("large", CUBIC_DBM)):
+    for level, power in (("small", LARGE_DBM[0]), ("large", COMPRESSION_DBM)):
         path = folder / f"model_{level}.raw"
         plot = read_plot(path)
         time = np.real(vector(plot, "time", path))
@@ -292,7 +303,7 @@ def main():
     if echoed(stdout, "code") != code:
         raise BenchError("the two transistor runs picked different codes")
     phasors = large_signal(folder)
-    cubic_m1, cubic_follower = cubic_terms(core, phasors)
+    (cubic_m1, top_m1), (cubic_follower, top_follower) = cubic_terms(core, phasors)
     transistor_gains = [tones.load_dbm(level["v(p2)"]) - power for level, power in zip(phasors, LARGE_DBM)]
 
     card = fit.model_card("bukaro_fit", board, core, cubic_m1, cubic_follower)
@@ -311,11 +322,13 @@ def main():
         "s11_transistors_db": sparam.db(transistors[0, 0]),
         "s22_transistors_db": sparam.db(transistors[1, 1]),
         "compression_db": compression,
-        "compression_transistors_db": transistor_gains[0] - transistor_gains[LARGE_DBM.index(CUBIC_DBM)],
+        "compression_transistors_db": transistor_gains[0] - transistor_gains[LARGE_DBM.index(COMPRESSION_DBM)],
         "compression_m20dbm_transistors_db": transistor_gains[0] - transistor_gains[-1],
         "core_fit_misfit": misfit,
         "cubic_m1": cubic_m1,
         "cubic_follower": cubic_follower,
+        "cubic_m1_top_dbm": top_m1,
+        "cubic_follower_top_dbm": top_follower,
         "gm_ms": core["gm"] * 1e3,
         "ctot_pf": core["ctot"] * 1e12,
         "rtank_ohm": 1 / core["gtank"],

@@ -65,6 +65,23 @@ module bukaro_model(p1, p2, gnd);
     real warm, rlg, rls, rld;
     real vgs, drain, vx;
 
+    // x - c x^3 folds back past its peak at x = 1/sqrt(3c), so a stage driven further holds its
+    // peak current there instead, which keeps the large-signal runs physical and smooth
+    analog function real compress;
+        input x, c;
+        real x, c, peak;
+        begin
+            compress = x - c * x * x * x;
+            if (c > 0) begin
+                peak = 1 / sqrt(3 * c);
+                if (x > peak)
+                    compress = 2 * peak / 3;
+                else if (x < -peak)
+                    compress = -2 * peak / 3;
+            end
+        end
+    endfunction
+
     branch (in_block, in_bond) lg_branch;
     branch (in_bond, rfin) rfin_bond;
     branch (lsrc, ls_top) lsrc_bond;
@@ -97,7 +114,7 @@ module bukaro_model(p1, p2, gnd);
 
         // M1 drives its source, its body at ground, and the cascode passes the current on to the tank
         vgs = V(gate, lsrc);
-        drain = gm * (vgs - cubic_m1 * vgs * vgs * vgs) - gmb * V(lsrc, gnd);
+        drain = gm * compress(vgs, cubic_m1) - gmb * V(lsrc, gnd);
         I(gnd, lsrc) <+ drain;
         I(ltank, gnd) <+ gm_cascode / gm * (drain - tau_cascode * ddt(drain));
         I(gnd, rfin) <+ g_feedback_gate * V(ltank, gnd) + c_feedback_gate * ddt(V(ltank, gnd));
@@ -110,7 +127,7 @@ module bukaro_model(p1, p2, gnd);
 
         // follower: gm_follower V(ltank) - gout_follower V(rfout) in the small-signal limit
         vx = V(ltank, gnd) - V(rfout, gnd) * gout_follower / gm_follower;
-        I(gnd, rfout) <+ gm_follower * (vx - cubic_follower * vx * vx * vx - tau_follower * ddt(V(ltank, gnd)));
+        I(gnd, rfout) <+ gm_follower * (compress(vx, cubic_follower) - tau_follower * ddt(V(ltank, gnd)));
         I(gnd, ltank) <+ g_reverse * V(rfout, gnd) + c_reverse * ddt(V(rfout, gnd));
         I(ltank, rfout) <+ cgs_follower * ddt(V(ltank, rfout));
         I(rfout, gnd) <+ (cout + cpad) * ddt(V(rfout, gnd));

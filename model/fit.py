@@ -218,8 +218,8 @@ def fit_core(frequencies, measured):
 def fit_cubic(amplitudes, gains):
     """Coefficient c of x - c x^3 from the gain of a stage against the peak amplitude at its control.
 
-    The fundamental of x - c x^3 for a tone of peak X is (1 - 3/4 c X^2) X. The gains are taken
-    relative to the smallest amplitude's, which therefore must be small enough to be linear.
+    The fundamental of g (x - c x^3) for a tone of peak X is g (1 - 3/4 c X^2) X, so the gains are
+    fitted by a straight line in X^2 whose intercept is the small-signal gain g.
     """
     amplitudes = np.abs(np.asarray(amplitudes, dtype=complex))
     gains = np.abs(np.asarray(gains, dtype=complex))
@@ -227,15 +227,11 @@ def fit_cubic(amplitudes, gains):
         raise FitError("the cubic fit needs at least three amplitudes with a gain each")
     if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))) or np.any(gains <= 0):
         raise FitError("non-finite or zero amplitudes or gains")
-    order = np.argsort(amplitudes)
-    amplitudes, gains = amplitudes[order], gains[order]
-    if amplitudes[0] <= 0 or amplitudes[-1] < 3 * amplitudes[0]:
+    if amplitudes.min() <= 0 or amplitudes.max() < 3 * amplitudes.min():
         raise FitError("the amplitudes must span at least a factor of three")
-    relative = gains / gains[0]
-    # 1 - relative = 3/4 c (X^2 - X0^2), through the smallest point
-    squares = amplitudes ** 2 - amplitudes[0] ** 2
-    coefficient = float(np.sum((1 - relative) * squares) / np.sum(squares ** 2)) / 0.75
-    return coefficient
+    basis = np.column_stack([np.ones_like(amplitudes), -amplitudes ** 2])
+    (small_signal, slope), *_ = np.linalg.lstsq(basis, gains, rcond=None)
+    return float(slope / small_signal) / 0.75
 
 
 # ---------------------------------------------------------------- model card
