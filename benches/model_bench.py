@@ -298,6 +298,9 @@ def main():
     transistors = transistor_sparameters(folder)
     measured = core_admittance(folder)
     core, misfit = fit.fit_core(FIT_FREQUENCIES, measured)
+    # the measured core inside the package must give back the application circuit's own S21
+    middle = int(np.argmin(np.abs(FIT_FREQUENCIES - F0)))
+    rebuilt = fit.two_port(board, measured[middle], F0, temp)
 
     stdout = run_ngspice(folder, "large", large_signal_deck())
     if echoed(stdout, "code") != code:
@@ -324,6 +327,7 @@ def main():
         "compression_db": compression,
         "compression_transistors_db": transistor_gains[0] - transistor_gains[LARGE_DBM.index(COMPRESSION_DBM)],
         "compression_m20dbm_transistors_db": transistor_gains[0] - transistor_gains[-1],
+        "fixture_error_db": abs(sparam.db(rebuilt[1, 0]) - sparam.db(transistors[1, 0])),
         "core_fit_misfit": misfit,
         "cubic_m1": cubic_m1,
         "cubic_follower": cubic_follower,
