@@ -1,7 +1,4 @@
-// Bukaro behavioural model: board, package and core between the two 50 ohm ports
-//
-// The board and package values are those of benches/package.spice. The core's values are fitted
-// by model/fit.py from small-signal and large-signal runs of the transistor blocks at each corner.
+// Bukaro behavioural model: board, package and a fitted core between the two ports
 
 `include "constants.vams"
 `include "disciplines.vams"
