@@ -20,7 +20,7 @@ CORE = {
     "cout": 1e-13, "g_reverse": 1e-4, "c_reverse": 1e-14,
     "g_feedback_gate": 1e-5, "c_feedback_gate": 1e-15, "g_feedback_source": 1e-4, "c_feedback_source": 1e-14,
 }
-SIGNED = {"tau_cascode", "tau_follower", "g_reverse", "c_reverse", "g_feedback_gate", "c_feedback_gate",
+SIGNED = {"g_reverse", "c_reverse", "g_feedback_gate", "c_feedback_gate",
           "g_feedback_source", "c_feedback_source"}
 
 # entries of the measured matrix that the model has; the output's own path back to the input is left out
