@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract test
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged extract test
 
 # Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
@@ -62,11 +62,16 @@ gate-estimate: layout
 	signoff extract signoff/bukaro_core.toml bukaro_lna
 	python3 layout/gate_estimate.py
 
-extract: gate-estimate
+# The PTAT's extraction is simulated with each device's parallel fingers merged into one instance.
+ptat-merged: layout
+	signoff extract signoff/bukaro_core.toml bukaro_ptat
+	python3 layout/merge_fingers.py bukaro_ptat
+
+extract: gate-estimate ptat-merged
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
-test: setup gate-estimate
+test: setup gate-estimate ptat-merged
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
 	signoff run signoff/bukaro_core.toml
