@@ -80,6 +80,7 @@ at or below 0.45 V (R5) and the step at 5 mV or more, two thirds of its typical 
 ```
 make layout     # every layout/*.tcl in batch Magic, writes build/layout/BLOCK.gds and BLOCK.log
 make extract    # signoff run signoff/bukaro_core.toml --only drc,lvs,pex, then signoff extract
+make ptat-merged  # the PTAT's extraction with its parallel fingers merged, which the rows simulate
 ```
 
 `make layout` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`
@@ -181,6 +182,18 @@ at each end, XMN1 at columns 5, 14, 23 and 32, so both centroids sit on the midd
 single devices (start-up, follower of the I2 loop, inverters, test-bus switches) stand in a row of
 their own, and XR1 and XR2 lie side by side in the same orientation, each between two dummies, so
 their ratio holds over the resistor corner.
+
+### What the rows simulate
+
+Magic writes each finger of the PTAT as a transistor of its own, 1249 in all, and every Newton
+iteration of a whole-front-end transient on that netlist took about ten times as long as on the
+schematic (`doc/failure_ptat_extraction_runtime.md`). `make ptat-merged` extracts the block with `signoff
+extract` and `layout/merge_fingers.py` joins the fingers that share model, size and all four nets
+into one instance with `m` and `mult` set to their count. Shorted dummies are left out and every
+capacitor stays. The `[[cell]]` entry of `signoff/bukaro.toml` names the result,
+`build/extracted/bukaro_ptat_merged.spice`, as the block's `extracted` netlist, and signoff matches it
+against the schematic before each run. The PTAT's fault rebuilds with `make layout ptat-merged`, so
+the planted slip reaches the merged netlist too.
 
 ## Areas
 
