@@ -49,10 +49,12 @@ def merge(lines):
             sys.exit(f"merge_fingers: unexpected parameters {sorted(extra)} on {fingers[0][0]}")
 
         # Junction charge and leakage are linear in area and perimeter, so the mean per finger is exact.
+        # BSIM4 clips a perimeter under the width, which breaks that, so such fingers must all agree.
         means = {key: sum(number(values[key]) for _, values in fingers) / count for key in GEOMETRY}
-        for key in ("pd", "ps"):
-            if means[key] < number(width):
-                sys.exit(f"merge_fingers: {fingers[0][0]} has a perimeter under its width")
+        alike = all(values[key] == fingers[0][1][key] for _, values in fingers for key in GEOMETRY)
+        short = any(number(values[key]) < number(width) for _, values in fingers for key in ("pd", "ps"))
+        if short and not alike:
+            sys.exit(f"merge_fingers: {fingers[0][0]} has unequal fingers with a perimeter under the width")
         geometry = " ".join(f"{key}={means[key]:.6g}" for key in GEOMETRY)
         merged.append(f"{fingers[0][0]} {' '.join(nets)} {model} {geometry} w={width} l={length} m={count} mult={count}")
 
