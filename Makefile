@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate extract model test sweeps sparams datasheet signoff-run
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged extract model test sweeps sparams datasheet signoff-run
 
 # Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
@@ -78,19 +78,35 @@ $(MODEL_OSDI): model/bukaro.va
 	openvaf model/bukaro.va -o $@
 
 # fit and run the model at every corner of the limits, one corner at a time
-model: setup gate-estimate $(MODEL_OSDI)
+model: setup gate-estimate ptat-merged $(MODEL_OSDI)
 	@test -n "$(MODEL_CORNERS)" || { echo "model: no corners in signoff/bukaro.limits.toml" >&2; exit 1; }
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/bukaro.toml model --corner $$corner --samples 0 || exit 1; \
 	done
 
-extract: gate-estimate
+# The PTAT's extraction is simulated with each device's parallel fingers merged into one instance.
+ptat-merged: layout
+	signoff extract signoff/bukaro_core.toml bukaro_ptat
+	python3 layout/merge_fingers.py bukaro_ptat
+
+extract: gate-estimate ptat-merged
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
-test: setup gate-estimate $(MODEL_OSDI)
+test: setup gate-estimate ptat-merged $(MODEL_OSDI)
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
 	signoff run signoff/bukaro_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# The datasheet reads the last whole signoff run, the sweeps and the crossings, and makes any that is missing.
+signoff-run: setup gate-estimate ptat-merged $(MODEL_OSDI)
+	signoff run signoff/bukaro.toml
+
+datasheet: setup
+	@test -f build/signoff/bukaro/report.json || $(MAKE) signoff-run
+	@test -f build/sweeps/summary.csv || $(MAKE) sweeps
+	@test -f build/crossings/crossings.csv || $(MAKE) crossings
+	$(MAKE) sparams
+	$(PYTHON) benches/datasheet.py
