@@ -20,7 +20,7 @@ OUT = ROOT / "build" / "sparams"
 DOC = ROOT / "doc"
 WIDE_PLOT_HZ = (10e6, 3e9)
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
-SOURCE = f"extracted LNA, buffer and detector, PTAT schematic; signoff sim {CONFIG} band --corner C --samples 0"
+SOURCE = f"extracted core (LNA, buffer, detector and PTAT); signoff sim {CONFIG} band --corner C --samples 0"
 
 
 def plotted_corners(sweeps):

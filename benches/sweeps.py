@@ -105,7 +105,7 @@ def main():
                             "nf_max_db", "mu_min")}})
     write_csv(OUT / "summary.csv", summary)
 
-    print("\nsweeps, extracted LNA, buffer and detector (PTAT schematic), "
+    print("\nsweeps, extracted core (LNA, buffer, detector and PTAT), "
           f"from signoff sim {CONFIG} BENCH --corner C --samples 0")
     print(f"{'corner':8} {'code':>4} {'IIP3':>7} {'free':>7} {'slope1':>6} {'slope3':>6} "
           f"{'fit from/to dBm':>15} {'S21 band':>13} {'S11 max':>7} {'S22 max':>7} {'NF band':>11}")
