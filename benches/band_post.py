@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import noise, sparam  # noqa: E402
-from meas.raw import RawFileError, find_plot, read_raw  # noqa: E402
+from benches.rf_post import PostError, load_plot  # noqa: E402
 
 BAND_HZ = (354.2e6, 462.5e6)
 WIDE_HZ = (10e6, 10e9)
@@ -17,26 +17,11 @@ EDGE_TOLERANCE = 1e-6
 PORT_RESISTANCE = 50.0
 
 
-class PostError(Exception):
-    pass
-
-
 @dataclass
 class Sweep:
     frequency: np.ndarray
     s: np.ndarray
     nf_db: np.ndarray = None
-
-
-def load_plot(path, name_part=None, vector=None):
-    try:
-        plots = read_raw(path)
-    except RawFileError as error:
-        raise PostError(str(error)) from None
-    try:
-        return find_plot(plots, name_part, vector)
-    except RawFileError as error:
-        raise PostError(f"{path}: {error}") from None
 
 
 def port_voltages(path):
