@@ -23,6 +23,11 @@ CORE = {
 SIGNED = {"g_reverse", "c_reverse", "g_feedback_gate", "c_feedback_gate",
           "g_feedback_source", "c_feedback_source"}
 
+# The path from RFOUT back into LTANK is fitted as a share of the tank's own admittance, at most
+# all of it. Through the follower it acts as a negative admittance at LTANK, and a larger share
+# gives a model that is unstable in a transient although its AC figures look right.
+REVERSE = {"g_reverse": "gtank", "c_reverse": "ctank"}
+
 # entries of the measured matrix that the model has; the output's own path back to the input is left out
 FITTED = ((RFIN, RFIN), (RFIN, LSRC), (RFIN, LTANK), (LSRC, RFIN), (LSRC, LSRC), (LSRC, LTANK),
           (LTANK, RFIN), (LTANK, LSRC),
@@ -192,7 +197,13 @@ def fit_core(frequencies, measured):
     guess = first_guess(frequencies, measured)
 
     def unpack(x):
-        return {name: value * CORE[name] for name, value in zip(names, x)}
+        params = {name: value for name, value in zip(names, x)}
+        for name in names:
+            if name not in REVERSE:
+                params[name] *= CORE[name]
+        for name, tank in REVERSE.items():
+            params[name] *= params[tank]
+        return params
 
     def residual(x):
         model = core_admittance(unpack(x), frequencies)
@@ -201,8 +212,10 @@ def fit_core(frequencies, measured):
         return np.concatenate([stacked.real, stacked.imag])
 
     lower = [-np.inf if name in SIGNED else (1e-6 if name in ("rg", "gm") else 0.0) for name in names]
-    start = np.array([guess[name] / CORE[name] for name in names])
-    result = least_squares(residual, start, bounds=(lower, np.inf), x_scale="jac", xtol=1e-12,
+    upper = [1.0 if name in REVERSE else np.inf for name in names]
+    start = np.array([min(guess[name] / guess[REVERSE[name]], 0.5) if name in REVERSE else guess[name] / CORE[name]
+                      for name in names])
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", xtol=1e-12,
                            ftol=1e-12, gtol=1e-12, max_nfev=20000)
     if not result.success:
         raise FitError(f"the core fit did not converge: {result.message}")
