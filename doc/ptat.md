@@ -22,7 +22,7 @@ equal currents, so XR1 carries their Vgs difference. That gives I_core = 10 uA a
 of +0.26 %/K. XR1 is res_high_po, the same poly as XR2, so the resistor corner cancels in the DAC's
 balance and shows in IB_TEST, which is the tester's process reading.
 
-The start-up is a weak pull-up (XMstartup_pull1/2, about 0.5 uA) against XMstartup_sense, which
+The start-up is a weak pull-up (XMstartup_pull1/2, near 1.1 uA with each device at l = 10 um) against XMstartup_sense, which
 shares the gate of XMN1. While the core is off, st is high and XMstartup_inject pulls pb down. Once
 the core runs, XMstartup_sense holds st near 0 V and the injector is off.
 
@@ -112,7 +112,8 @@ afterwards. XR2 sets the balance between sinks and sources. If `spread_27c_pct` 
 
 ## Measured figures
 
-All figures are from ngspice 45 with the kit models on the schematic (the block is not drawn). The
+The figures of this section were taken with ngspice 45 on the schematic, before the block was
+drawn. The same benches on the extraction are in "The drawn block" below. The
 four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, high resistors), ss_cold (1.62 V,
 -40 C, high resistors) and ff_cold (1.98 V, -40 C, low resistors). The block benches are
 `[[bench]]` entries of `signoff/bukaro.toml` and run with `signoff sim signoff/bukaro.toml BENCH
@@ -178,23 +179,107 @@ most 10 %) hold with their whole margin. Two more project rows keep the other ai
 (IB_LNA's largest supply change over the codes at most 3 % at tt, now 1.83 %) and `ptat_cold_floor`
 (the least -40 C ratio at least 0.6 at the four corners, now 0.616 at ff_cold).
 
-## Front end at tt
+## The drawn block
 
-The whole front end was run with the new block and the committed trim table, which picks code 011.
+The whole-front-end rows of `signoff/bukaro.toml` now simulate the PTAT's extraction, as they do the
+other three blocks. The netlist is Magic's with each device's parallel fingers merged into one
+instance (`make ptat-merged`, described in `doc/layout.md`), because Magic's netlist as written made
+one testmode run take 20 min 42 s (`doc/failure_ptat_extraction_runtime.md`). Both netlists give the
+same figures. At tt the testmode bench printed a step of 8.1327 mV, a hold node of 0.27329 V, S21 of
+18.968 dB and a detector error of 0.5637 dB on each of them, and node voltages agreed to 1e-8 V.
+The mismatch samples draw one value for each merged instance instead of one for each finger, with
+the sigma that the kit scales by sqrt(l w mult), so the samples are new draws of the same spread.
 
-| bench | result at tt | command |
-|---|---|---|
-| rf | S21 20.96 dB, NF 3.00 dB, S11 -58.5 dB, least mu 1.095 | `signoff sim signoff/bukaro.toml rf --corner tt` |
-| trim | NF spread 0.754 dB at code 011, 0.855 dB before trim (code 000) | `signoff sim signoff/bukaro.toml trim --corner tt` |
-| power | 16.32 mW | `signoff sim signoff/bukaro.toml power --corner tt` |
-| testmode | detector error 0.458 dB | `signoff sim signoff/bukaro.toml testmode --corner tt` |
+Every figure below is on the extraction, from `signoff sim signoff/bukaro.toml BENCH --corner C
+--samples 0`. The trim pick chose code 011 at tt, ss_hot and ss_cold and 010 at ff_cold.
+
+### Block benches
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| IB_LNA supply change, worst code (row `ptat_supply`, at most 3 %, tt) | 1.83 % | 1.30 % | 0.73 % | 0.69 % |
+| IB_CAS supply change, every code | 0.95 % | 1.01 % | 0.97 % | 0.95 % |
+| IB_LNA at the corner, code 000 (uA) | 100.1 | 144.6 | 59.8 | 82.4 |
+| IB_CAS / IB_TEST (uA) | 9.92 / 9.94 | 9.81 / 9.85 | 7.06 / 7.07 | 9.82 / 9.84 |
+| block's own current, code 000 (uA) | 133 | 129 | 98 | 136 |
+| core loop, overshoot and settling to 2 % (row `ptat_core_loop`, at most 10 %) | 0 %, 463 ns | 0 %, 497 ns | 0 %, 459 ns | 0 %, 406 ns |
+| Vgs/R loop, overshoot and settling to 2 % (row `ptat_i2_loop`, at most 10 %) | 0 %, 646 ns | 0 %, 657 ns | 0 %, 666 ns | 0 %, 760 ns |
+| block alone, outputs within 1 % after the ramp, code 000 / 011 (us) | 0.66 / 0.71 | 0.59 / 0.58 | 0.61 / 0.58 | 0.50 / 0.48 |
+| least -40 C / 27 C ratio of IB_LNA (row `ptat_cold_floor`, at least 0.6) | 0.688 | 0.716 | 0.716 | 0.608 |
+| slope at 27 C, codes 100 / 000 / 011 (%/K) | 0.69 / 1.29 / 1.74 | 0.72 / 1.42 / 1.90 | as ss_hot | 0.60 / 1.14 / 1.53 |
+| 27 C spread of IB_LNA over the eight codes | 0.32 % | 9.20 % | as ss_hot | 9.61 % |
+
+The benches are `ptat_outputs`, `ptat_loop`, `ptat_ramp` and `ptat_sweep`. The sweep runs at the
+corner's process, supply and resistors and sweeps the temperature itself, so ss_hot and ss_cold give
+one result. At tt the core is 9.97 uA at +0.257 %/K and I2 is 9.87 uA at -0.271 %/K, and the slopes
+are those of the schematic. The drawn block settles 8 to 28 % slower in the loops and starts
+0.11 to 0.17 us later on its own. The spread at ss and ff and the cold ratio at ff_cold are a little
+worse (9.2 against 8.1 %, 9.6 against 8.8 %, and 0.608 against 0.616).
+
+### Whole front end
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| S21 (dB) | at least 15 | 18.97 | 18.93 | 18.10 | 20.09 | rf |
+| NF (dB) | at most 4.5 | 2.45 | 2.90 | 2.01 | 1.89 | rf |
+| S11 (dB) | at most -8 | -26.0 | -25.2 | -18.4 | -15.6 | rf |
+| least mu, 10 MHz to 10 GHz | at least 1 | 1.139 | 1.129 | 1.160 | 1.115 | rf |
+| NF spread after trim, 1.8 V (dB) | at most 1.2 | 0.886 | 0.890 | 0.890 | 0.891 | trim |
+| detector error (dB) | at most 2 | 0.564 | 0.879 | 0.718 | 0.101 | testmode |
+| start-up after the ramp (us) | at most 2 | 1.34 | 1.11 | 0.67 | 0.70 | startup |
+| power, test mode off (mW) | at most 18, tt only | 16.12 | 22.29 | 9.64 | 15.97 | power |
+
+Every row is met. Power binds at tt only. In the same runs S22 is -18.8, -16.5, -27.2 and -13.3 dB,
+the NF spread before trim is 0.916 to 0.925 dB, and the hold node sits at 0.273, 0.304, 0.208 and
+0.236 V. The headroom bench, which has no row, gives a small-signal gain of 18.95, 18.92, 18.06 and
+20.05 dB and a compression at -20 dBm of 2.9, 1.3, 5.3 and 4.7 dB.
+
+Against the last CI run, which simulated the PTAT's schematic, only start-up moved much: 1.34 us at
+tt against 1.15 us, the slower start of the drawn core seen in `ptat_ramp`. It stays inside the
+2 us limit but above the 1 us that the plan budgets.
+
+### Mismatch at tt
+
+| row | limit | samples | result | command |
+|---|---|---|---|---|
+| `startup_mismatch` | at most 2 us | 30 | 1.207 to 1.523 us (sigma 0.073 us), worst sample 24 | `signoff sim signoff/bukaro.toml startup --corner tt --samples 30 -j 1` |
+| `nf_spread_mismatch` | at most 1.2 dB | 10 | 0.858 to 0.931 dB | `signoff sim signoff/bukaro.toml trim --corner tt --samples 10 -j 1` |
+| `detector_mismatch` | at most 2 dB | 30 | @@DETMM@@ | `signoff sim signoff/bukaro.toml testmode --corner tt --samples 30 -j 1` |
+
+The trim pick chose code 011 in every sample. The IB_TEST reading spreads by a sigma of 0.17 uA
+(1.7 %) over the 30 start-up samples.
+
+### Run times
+
+Wall-clock times of `/usr/bin/time signoff sim ...`, one worker, while other runs shared the
+machine. Each call first extracts and matches the four blocks, which takes about 45 s, so the block
+benches were run one corner per call and the others with all four corners in one call.
+
+| bench | wall time |
+|---|---|
+| ptat_outputs, ptat_loop, ptat_ramp, ptat_sweep | 47 to 64 s per corner |
+| startup | 52 s for tt, 52 s for ss_cold, 68 s for ss_hot and ff_cold together |
+| power | 78 s for the four corners |
+| rf | 88 s for the four corners |
+| trim | 100 s for the four corners |
+| headroom | 329 s for the four corners |
+| testmode | 1078 s for the four corners, 235 to 280 s of ngspice each |
+| startup, 30 mismatch samples at tt | 276 s |
+| trim, 10 mismatch samples at tt | 204 s |
+| testmode, 30 mismatch samples at tt | about 250 s a sample, 31 runs in all |
+
+The testmode deck is the long one. By hand, with `rusage everything` after each analysis, its 3 us
+transient took 214 s of CPU on the merged netlist and 163 s with the PTAT's schematic, with about
+85,000 timepoints in each. CI runs the 31 testmode decks of the mismatch row on 8 cores, so that row
+grows by about a third. We estimate the whole CI run at about 25 minutes, against 21 before.
 
 ## Limits of this cut
 
 The spread of the 27 C current across codes at the process corners comes from I2. Vgs / R2 carries
 the nMOS threshold and the core current does not, so at ff I2 is about 6 % below the core and pq
 runs high by 13 to 19 times that. At ff_cold every code's 27 C current is 22 to 34 % above tt, and
-at ss_hot 16 to 23 % below, a spread across codes of 8.8 and 8.1 %. A CTAT current with less
+at ss_hot 16 to 23 % below, a spread across codes of 8.8 and 8.1 % (9.6 and 9.2 % on the
+extraction). A CTAT current with less
 process spread than a threshold (a Vbe over R, for instance) would remove most of it, but changes
 the plan's I2.
 
@@ -203,9 +288,10 @@ The floor is 84 % of the output. The first version of this DAC had a floor of 78
 larger floor keeps the span and the step, at the cost of a pq that is a larger difference (supply
 change at code 011 1.83 % against 1.77 %) and 20 uA more in the DAC at code 000.
 
-The whole front end starts 1.13 us after the ramp at tt, within the 2 us limit but above the 1 us
-that the plan budgets. The core loop's settling (about 0.4 us) sets it, and pq's gain repeats any
-core error left at the end of the ramp in IB_LNA.
+The whole front end starts 1.34 us after the ramp at tt on the extraction (1.13 us on the
+schematic), and 1.52 us in the worst of 30 mismatch samples. That is within the 2 us limit but
+above the 1 us that the plan budgets. The core loop's settling (about 0.46 us drawn) sets it, and
+pq's gain repeats any core error left at the end of the ramp in IB_LNA.
 
 The committed trim table still picks code 011 for every reading. On the new DAC that is +1.74 %/K,
 and at tt code 011 still gives the flattest NF, so the table works, but the centre will move once
