@@ -44,3 +44,12 @@ terminals on one net are left out. Every extracted capacitor stays.
 
 Node voltages of the first 300 ns agree with Magic's netlist to 1e-8 V, and the testmode figures at tt
 are the same to the digits printed (table in `doc/ptat.md`). The 1177 fingers become 139 instances.
+
+The mismatch scaling was checked on 200 copies of one nfet_01v8 finger (w = 1 um, l = 4 um, 0.9 V on
+gate and drain, tt with the mismatch switch on, one seed). The drain current spread by 1.23 % for
+single fingers, 0.39 % for instances with `m=10 mult=10` and 1.18 % for `m=10` alone, so `mult` is
+what gives a merged instance the spread of ten fingers. The startup bench with 10 mismatch samples
+on Magic's own netlist (`signoff sim` with a scratch copy of the configuration that leaves out the
+`extracted` key) gave 1.34155 us nominal against 1.34156 us merged, and 1.276 to 1.383 us over its
+samples against 1.207 to 1.523 us over the 30 merged samples, which are other draws.
+
