@@ -244,9 +244,11 @@ tt against 1.15 us, the slower start of the drawn core seen in `ptat_ramp`. It s
 |---|---|---|---|---|
 | `startup_mismatch` | at most 2 us | 30 | 1.207 to 1.523 us (sigma 0.073 us), worst sample 24 | `signoff sim signoff/bukaro.toml startup --corner tt --samples 30 -j 1` |
 | `nf_spread_mismatch` | at most 1.2 dB | 10 | 0.858 to 0.931 dB | `signoff sim signoff/bukaro.toml trim --corner tt --samples 10 -j 1` |
-| `detector_mismatch` | at most 2 dB | 30 | @@DETMM@@ | `signoff sim signoff/bukaro.toml testmode --corner tt --samples 30 -j 1` |
+| `detector_mismatch` | at most 2 dB | 24 of 30 | 0.553 to 0.579 dB, from the samples that had finished | `signoff sim signoff/bukaro.toml testmode --corner tt --samples 30 -j 1` |
 
-The trim pick chose code 011 in every sample. The IB_TEST reading spreads by a sigma of 0.17 uA
+The detector's run was still going when this note was written. Its first 24 samples were read
+from their run folders with `benches/testmode_post.py`, so the row's verdict over all 30 is still to
+come. The trim pick chose code 011 in every sample. The IB_TEST reading spreads by a sigma of 0.17 uA
 (1.7 %) over the 30 start-up samples.
 
 ### Run times
