@@ -246,7 +246,7 @@ tt against 1.15 us, the slower start of the drawn core seen in `ptat_ramp`. It s
 | `nf_spread_mismatch` | at most 1.2 dB | 10 | 0.858 to 0.931 dB | `signoff sim signoff/bukaro.toml trim --corner tt --samples 10 -j 1` |
 | `detector_mismatch` | at most 2 dB | 24 of 30 | 0.553 to 0.579 dB, from the samples that had finished | `signoff sim signoff/bukaro.toml testmode --corner tt --samples 30 -j 1` |
 
-The detector's run was still going when this note was written. Its first 24 samples were read
+The detector's run was still going when this note was written. Samples 1 to 23 and 25 were read
 from their run folders with `benches/testmode_post.py`, so the row's verdict over all 30 is still to
 come. The trim pick chose code 011 in every sample. The IB_TEST reading spreads by a sigma of 0.17 uA
 (1.7 %) over the 30 start-up samples.
