@@ -53,8 +53,8 @@ settles within 2 us of the end of the supply ramp with up to 120 pF (1.30 us), b
 with 150 pF and does not settle within 20 us of the ramp (printed as 99 us) with 1 nF and 16 nF.
 The input DC block must therefore be 120 pF or less; the package model uses 100 pF. The output DC
 block does not take part in start-up. The figures at 100 and 110 pF (0.67 and 0.63 us) are not in
-order because the settling time is the last time the current leaves a 1 % band, and a small ring in
-the Ls current crosses that band at slightly different times.
+order. The settling time is the last time either current leaves its 1 % band, and the two
+waveforms were not examined to say why the larger block settles first.
 
 The supply ramp is the second application condition. The specification's start-up row is taken
 after a 10 us ramp. A 100 us ramp leaves the bias settled by the end of the ramp at ss_cold and
