@@ -21,8 +21,10 @@ run that covers each line and what it gave on the schematic. The crossings (R1, 
      - high
      - Both DC blocks are 100 pF in the package model. Rb is 2.4 kohm, chosen for start-up and
        noise together (about 0.1 dB of NF).
-     - startup at every corner in ``signoff run`` (worst 0.16 us, ss_cold). The 1 nF and 16 nF blocks
-       are a crossing, not run yet.
+     - startup at every corner in ``signoff run`` (worst 1.34 us, tt, on the extraction).
+       ``make crossings``: start-up at ss_cold stays within 2 us up to a 120 pF input DC block and
+       misses from 150 pF, and a 1 us supply ramp misses it (``doc/crossings.md``). Both are
+       application conditions in the datasheet.
    * - R2
      - Blending the PTAT current with a flatter one cannot make it steeper than the core.
      - high
@@ -58,13 +60,15 @@ run that covers each line and what it gave on the schematic. The crossings (R1, 
      - medium-high
      - An unsteered floor keeps at least 0.6 of the 27 C current at -40 C.
      - ``make slope``: the least -40 C to 27 C ratio is 0.62 (ff with high resistors, code 011).
-       rf at ss, 1.62 V, -40 C with codes 011 and 100 is a crossing, not run yet.
+       ``make crossings``: rf at ss, 1.62 V, -40 C gives S21 of 18.10 dB with both codes 011 and 100
+       (extraction).
    * - B1
      - Power at tt is 15.8 mW against 18 mW. Hot at code 011 and 1.62 V it rises to about 23 mW,
        which no row bounds.
      - passed
      - none needed, the hot figure goes in the datasheet
-     - power at tt: 16.1 mW with code 011.
+     - power at tt: 16.1 mW with code 011. ``make datasheet`` tabulates power over supply and
+       temperature at tt: 30.2 mW at 85 C and 1.8 V, 33.8 mW at 1.98 V (extraction).
    * - B2
      - S21 near 19 dB at tt from Gm near 33 mS, a 330 ohm tank and a 0.41 buffer.
      - passed
@@ -81,7 +85,9 @@ run that covers each line and what it gave on the schematic. The crossings (R1, 
      - At -20 dBm input the follower's load current exceeds its bias, so the follower sets IIP3.
      - medium, stretch only
      - Raise the follower current within the power margin or lower Rp if the sweep falls short.
-     - iip3 sweep and the model's iip3 row, not built yet
+     - ``make sweeps`` (two tones on the transistors, extraction): IIP3 -13.2 dBm at tt and -17.0 dBm
+       at ss_cold, the worst. The model's iip3 row in ``signoff run``: -13.3 dBm at tt, -17.0 dBm
+       at ss_cold (``doc/sweeps.md`` compares them).
    * - S1
      - A resistorless I_core against I2 = Vgs / R balances only on a typical die. Slow MOS with low
        resistors leaves about 0.55 of the nominal current, and IB_TEST cannot see it.
@@ -106,10 +112,12 @@ Review of the first cut
 
 The first cut met every locked row but the model's on the schematic. Its review measured where the
 margins were thin, and a second reading of the repairs (D1 to D5) looked for faults between them.
-F1 to F5 and D1 to D5 below are those findings. The figures in the last column come from
-``signoff sim signoff/bukaro.toml BENCH --corner C`` on the committed tree, with the LNA, buffer and
-detector extracted (the LNA with M1's gate resistance estimate) and the PTAT on its schematic, unless
-a line says otherwise.
+F1 to F5 and D1 to D5 below are those findings, and D6 and D7 came up while the PTAT's
+extraction and the model were brought in. The figures in the last column come from
+``signoff sim signoff/bukaro.toml BENCH --corner C`` on the committed tree at the time, with the
+LNA, buffer and detector extracted (the LNA with M1's gate resistance estimate) and the PTAT on its
+schematic, unless a line says otherwise (lines naming ``signoff run`` or the extraction of all four
+blocks come from the run that the README names).
 
 .. list-table::
    :header-rows: 1
@@ -160,15 +168,18 @@ a line says otherwise.
      - Rb is 2.4 kohm, about 12 % of the output noise at tt. A switch around Rb did not shorten
        start-up, because IB_LNA itself moves until the ramp ends (``doc/failure_rb_startup_switch.md``),
        and the drawn PTAT starts later still (``doc/failure_startup_drawn_ptat.md``).
-     - startup: 1.78 us at ss_cold, the worst corner. ``make crossings``: DC blocks above 100 pF miss
-       start-up (``doc/crossings.md``).
+     - startup on the extraction of all four blocks: 1.34 us at tt, the worst corner, 0.67 us at
+       ss_cold with the start-up pull-ups at l = 10. ``make crossings``: input DC blocks above
+       120 pF miss start-up (``doc/crossings.md``).
    * - D2
      - Once a block is drawn, a fault patched into its schematic only changes the LVS reference.
      - high
      - The start-up fault wires the injector's drain to VSS in the PTAT's schematic and layout script
        alike, with ``build = "make layout"``, so LVS still matches and an extraction carries it.
-     - the start-up fault of ``signoff run signoff/bukaro.toml``. The whole-front-end rows still
-       simulate the PTAT's schematic (``ptat_extracted_rows`` in ``signoff/pending``).
+     - the start-up fault of ``signoff run signoff/bukaro.toml``, now built with
+       ``make layout ptat-merged`` since the rows simulate the PTAT's merged extraction. The model
+       fault draws Rp in generic poly in the LNA's schematic and layout script alike and is built
+       with ``make gate-estimate``; model_s21 fails with it.
    * - D3
      - The DAC's steered current is a small difference, so any core error grows in IB_LNA, and the
        sinks sat at a node that follows VDD.
@@ -188,5 +199,22 @@ a line says otherwise.
      - medium, stretch rows
      - The follower runs 3 mA, chosen for S22 at ff_cold within the power limit. The cubic term of
        the model is to be fitted from a large-signal run.
-     - headroom bench: 19.3 dB small-signal gain, 16.2 dB at -20 dBm (schematic). The iip3 sweep and
-       the model come next.
+     - headroom bench: 19.3 dB small-signal gain, 16.2 dB at -20 dBm (schematic). ``make sweeps``:
+       IIP3 of at least -17.0 dBm at every corner (extraction), above the -20 dBm stretch row; the
+       model's cubic terms are fitted per stage from a large-signal run (``doc/model.md``).
+   * - D6
+     - Magic writes every finger of the PTAT as a transistor of its own (1249 against 91 in the
+       schematic), and a testmode run on that netlist took 20 min 42 s.
+     - high, for CI
+     - ``layout/merge_fingers.py`` (``make ptat-merged``) merges parallel fingers into one instance
+       with ``m`` and ``mult``, keeping every extracted capacitor
+       (``doc/failure_ptat_extraction_runtime.md``).
+     - testmode at tt gives the same step, S21 and detector error on both netlists; every row of
+       ``signoff run`` now simulates the PTAT's extraction.
+   * - D7
+     - The model's fitted path from RFOUT back into LTANK acts as a negative capacitance through the
+       follower, and under the Rp fault the model diverged in its two-tone transient.
+     - medium
+     - That path is fitted as a share of the tank's own admittance, at most all of it
+       (``doc/failure_model_unstable_fit.md``).
+     - the model fault of ``signoff run``; the normal fits are unchanged at the four corners.

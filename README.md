@@ -22,35 +22,40 @@ envelope detector reads the gain on an analog test bus. There is no logic.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bukaro.toml` of `.ci/run` on a fresh clone of
-commit c2819c3 (the layout scripts changed after it only by moving two shared procedures), with the package model and the code that the production trim picked at each corner
-(011, and 010 at ff_cold). The LNA, buffer and detector are simulated from their extraction (the LNA
-with M1's gate resistance estimate); the PTAT block is drawn but the rows still simulate its
-schematic (`ptat_extracted_rows` in `signoff/pending`), so signoff calls every row "met on the
-schematic". The worst corner is named.
+Every figure below comes from one `signoff run signoff/bukaro.toml` in this tree at commit b887bbf,
+with the package model and the code that the production trim picked at each corner (011, and 010 at
+ff_cold). All four blocks are simulated from their extraction: the LNA with M1's gate resistance
+estimate (`make gate-estimate`), the PTAT with its parallel fingers merged (`make ptat-merged`).
+The worst corner is named. The datasheet, `doc/datasheet.md`, is written from the same run.
 
 | row | limit | tt | worst | worst corner |
 |---|---|---|---|---|
-| S21 (dB) | at least 15 | 18.96 | 18.12 | ss_cold |
+| S21 (dB) | at least 15 | 18.97 | 18.10 | ss_cold |
 | NF (dB) | at most 4.5 | 2.45 | 2.90 | ss_hot |
-| S11 (dB) | at most -8 | -26.1 | -15.6 | ff_cold |
+| S11 (dB) | at most -8 | -26.0 | -15.6 | ff_cold |
 | least mu, 10 MHz to 10 GHz | at least 1 | 1.139 | 1.115 | ff_cold |
-| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.885 | 0.892 | ff_cold |
-| detector error at -35 dBm (dB) | at most 2 | 0.53 | 0.85 | ss_hot |
-| start-up after a 10 us ramp (us) | at most 2 | 1.15 | 1.15 | tt |
+| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.886 | 0.891 | ff_cold |
+| detector error at -35 dBm (dB) | at most 2 | 0.56 | 0.88 | ss_hot |
+| start-up after a 10 us ramp (us) | at most 2 | 1.34 | 1.34 | tt |
 | power, test mode off (mW) | at most 18 | 16.1 | | tt only |
-| model gain error (dB) | at most 0.5 | | | not built |
+| model gain error (dB) | at most 0.5 | 0.004 | 0.034 | ff_cold |
+| IIP3 from the model (dBm), stretch | at least -20 | -13.3 | -17.0 | ss_cold |
+| S22 from the model (dB), stretch | at most -10 | -19.0 | -13.4 | ff_cold |
 
-The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) with high resistors
-and capacitors, and ff_cold (1.98 V, -40 C) with low ones. In the same run the NF spread before trim
-(code 000) is 0.915 to 0.923 dB, S22 is -18.5 dB at tt and no worse than -13.2 dB (ff_cold), and
-the 30-sample mismatch rows at tt hold (S21 at least 18.2 dB, NF at most 2.53 dB, S11 at most
--24.8 dB, detector error at most 0.55 dB, start-up at most 1.24 us; the spread at most 0.93 dB over
-10 samples). Power at tt and 1.98 V is 18.0 mW, and with every block drawn start-up at ss_cold is
-1.78 us (`signoff sim ... --corner C`, one die). `signoff run` ends SIGNOFF OPEN with model_gain as
-the only open row; the start-up fault is caught. `signoff run signoff/bukaro_core.toml` ends SIGNOFF
-PASS: DRC and LVS of the four leaves, their block rows on the extraction, and the layout fault
-caught by LVS.
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with high
+resistors and capacitors, and ff_cold (1.98 V, -40 C) with low ones. In the same run the 30-sample
+mismatch rows at tt hold (S21 at least 18.2 dB, NF at most 2.56 dB, S11 at most -24.7 dB, detector
+error at most 0.58 dB, start-up at most 1.52 us; the spread at most 0.93 dB over 10 samples), and
+the model's own S21 is at least 18.07 dB. Power at tt is 18.0 mW at 1.98 V and 30.2 mW at 85 C and
+1.8 V, since the bias is PTAT (the datasheet's power table). Both planted circuit faults are caught
+(start-up injector to VSS, and Rp drawn in generic poly, which the model follows down to an S21 near
+0 dB). `signoff run signoff/bukaro_core.toml` passes DRC and LVS of the four leaves and their block
+rows on the extraction, and its layout fault is caught by LVS.
+
+The long runs are recorded apart from CI: two-tone IIP3 on the transistors of -13.2 dBm at tt and
+-17.0 dBm at worst (ss_cold), and the band from 354.2 to 462.5 MHz, in `doc/sweeps.md`; the
+crossings and the application conditions that they set (input DC block at most 120 pF, supply ramp
+of 10 us or more) in `doc/crossings.md`.
 
 | block | area (um^2) |
 |---|---|
@@ -59,16 +64,14 @@ caught by LVS.
 | bukaro_det | 4640 |
 | bukaro_ptat | 80377 |
 
-`.ci/run` took 1250 s (21 minutes) on the 8-core machine here, most of it in testmode's 30 mismatch
-samples. What is not built or not met (the model, the sweeps, the datasheet, the PTAT's extraction
-in the whole-front-end rows, and two aims of the repairs) is listed in `signoff/pending`, which CI
-prints.
+What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
+the NF spread aim of 0.6 dB, each with its three recorded attempts.
 
 ## Commands
 
 ```
-make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the core, runs the rf bench, prints "S21 19.0 dB, NF 2.5 dB, S11 -26.1 dB (extracted ...)"
-make test                            # draws and extracts the core, pytest, signoff run on both configurations, prints signoff/pending
+make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the core, runs the rf bench, prints "S21 19.0 dB, NF 2.5 dB, S11 -26.0 dB (extracted ...)"
+make test                            # draws and extracts the core, builds the model, pytest, signoff run on both configurations, prints signoff/pending
 ```
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Other targets:
@@ -80,10 +83,15 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Othe
 | `make testmode CORNER=ss VDD=1.62 TEMP=85` | the tester's detector reading against S21 |
 | `make layout` | draws every block of `layout/` in batch Magic into `build/layout/` |
 | `make gate-estimate` | extracts the LNA and adds M1's gate resistance estimate, which the rows simulate |
+| `make ptat-merged` | extracts the PTAT and merges its parallel fingers, which the rows simulate |
 | `make extract` | DRC (Magic and KLayout), netgen LVS and capacitance extraction of the core through `signoff` |
+| `make model` | fits the Verilog-A model at each corner, compiles it with OpenVAF and compares its gain (about 2 minutes a corner) |
 | `make trim-table` | rewrites `data/trim_thresholds.spice` from slope simulations |
 | `make detector-cal` | rewrites `data/detector_cal.spice` from the drawn detector alone at tt |
 | `make crossings` | the shortest benches once at the crossings that no configured corner covers (outside CI) |
+| `make sweeps` | two-tone IIP3 and the 354.2 to 462.5 MHz band at the four corners (outside CI, about 20 minutes) |
+| `make sparams` | a Touchstone file of each corner under `build/sparams/`, and the S-parameter plots |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last signoff run, the sweeps and the crossings, running any that is missing |
 | `make slope` | the PTAT's temperature slope per code and corner (outside CI) |
 
 CORNER takes tt, ss or ff (the configuration's tt, ss_hot and ff_cold corners) or a corner's name.
@@ -93,22 +101,23 @@ signoff/bukaro.toml BENCH --corner C`, for example `ptat_outputs`, `ptat_loop`, 
 
 ## Tools and packages
 
-- ngspice 45, Magic 8.3, netgen 1.5, KLayout's Python module (`$PYTHON_EXE`) and the SKY130 PDK under
-  `$PDK_ROOT`.
+- ngspice 45, Magic 8.3, netgen 1.5, OpenVAF (for the Verilog-A model), KLayout's Python module
+  (`$PYTHON_EXE`) and the SKY130 PDK under `$PDK_ROOT`.
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS signs
   the macro off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- Python 3 with venv (Debian's python3-venv), and numpy, scipy, scikit-rf, matplotlib and pytest from
-  PyPI, which `make setup` installs into `.venv`.
+- Python 3 with venv (Debian's python3-venv), and numpy, scipy, scikit-rf, matplotlib, pillow and
+  pytest from PyPI, which `make setup` installs into `.venv`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `blocks/` | the top `bukaro` and the four leaves, hand-written SPICE |
-| `layout/` | one Magic Tcl script for each leaf, the shared drawing procedures, the gate resistance estimate and the picture script |
-| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts |
-| `meas/` | raw-file reader, S-parameters and mu, noise figure and noise split, worst corner, trim table, detector curve |
+| `layout/` | one Magic Tcl script for each leaf, the shared drawing procedures, the gate resistance estimate, the finger merge and the picture script |
+| `model/` | the Verilog-A model (`bukaro.va`) and its fit |
+| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts, the sweeps, crossings and datasheet generators |
+| `meas/` | raw-file reader, S-parameters and mu, noise figure and noise split, two-tone intercepts, worst corner, trim table, detector curve, signoff values |
 | `data/` | generated trim thresholds and detector curve, each naming its generator |
 | `signoff/` | `bukaro.toml` (every row of the macro), `bukaro_core.toml` (the drawn leaves alone, DRC, LVS), the copy of the locked limits, and `pending` |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes, `tests/faults/` for planted faults |
-| `doc/` | block notes, layout, trim and crossings notes, the design review table, pictures and one note for each design failure |
+| `doc/` | the datasheet, block notes, model, sweeps, layout, trim and crossings notes, the design review table, pictures and one note for each design failure |
