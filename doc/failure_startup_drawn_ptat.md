@@ -19,3 +19,11 @@ node sags until RFIN has caught up.
 Rb is 2.4 kohm (w=0.69, l=4) in the schematic and the layout script. Start-up at ss_cold is 1.78 us
 with every block drawn, for about 0.15 dB of NF at tt. Starting the PTAT earlier in the ramp would
 let Rb rise again.
+
+## Later
+
+The PTAT's later start came from wiring on its start-up nodes (66 fF on st and 36 fF on pull in the
+extraction), which the 0.5 uA pull-up charged slowly. The pull-ups are now l = 10 um instead of 20,
+near 1.1 uA, in the schematic and the layout script. With every block extracted, start-up at ss_cold
+is 0.67 us and the worst corner is tt at 1.34 us (`signoff run signoff/bukaro.toml`, the run that
+the README names). Rb stays at 2.4 kohm; raising it again was not tried.
