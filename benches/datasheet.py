@@ -281,7 +281,8 @@ def application_section():
     dc_blocks, ramps = crossings()
     met = [capacitance for capacitance, start in dc_blocks if start <= STARTUP_LIMIT_US]
     missed = [capacitance for capacitance, start in dc_blocks if start > STARTUP_LIMIT_US]
-    largest = max(met) if met else 0
+    largest = max((capacitance for capacitance in met if not missed or capacitance < min(missed)), default=0)
+    slowest_missed = max((ramp_us for _, ramp_us, start in ramps if start > STARTUP_LIMIT_US), default=None)
     lines = ["| input DC block | start-up at ss_cold |", "|---|---|"]
     for capacitance, start in dc_blocks:
         shown = "none within 20 us" if start >= 99 else f"{start:.2f} us"
@@ -297,7 +298,9 @@ def application_section():
         "",
         "\n".join(lines),
         "",
-        "Start-up is counted from the end of the supply ramp (the bench's 10 us ramp unless stated).",
+        "Start-up is counted from the end of the supply ramp. The specification's row is taken after a 10 us ramp"
+        + (f", and a ramp of {slowest_missed:g} us misses the {STARTUP_LIMIT_US:g} us limit, so the supply must ramp in "
+           f"10 us or more." if slowest_missed is not None else ", and every ramp below meets the limit."),
         "",
         "\n".join(ramp_lines),
     ]
