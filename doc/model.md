@@ -39,7 +39,8 @@ Beyond x = 1/sqrt(3c) the cubic would fall, so the model holds the stage's curre
 (`doc/failure_model_cubic_foldback.md`). This only matters well past the 1 dB point.
 
 The fitted values at tt, from `signoff sim signoff/bukaro.toml model --corner tt --samples 0`
-(`bukaro_fit.model` in its run folder):
+(`bukaro_fit.model` in its run folder), taken while the PTAT was still simulated from its
+schematic; the run with every block extracted gives the same values to three digits:
 
 | parameter | tt | parameter | tt |
 |---|---|---|---|
@@ -77,6 +78,12 @@ would set at that corner, and the bench stops if the two runs pick different cod
    come from an AC run with each port driven in turn. IIP3 comes from two tones of -50 dBm each at
    401.635 MHz +-2.5 MHz, over 1 us after 100 ns, as the lower of the two IM3 sides.
 
+The path from RFOUT back into LTANK (g_reverse, c_reverse) is fitted as a share of the tank's
+own gtank and ctank, at most all of each. Through the follower it acts as a negative admittance at
+LTANK, and an unbounded fit once gave a model that diverged in its transient while its AC figures
+were right (`doc/failure_model_unstable_fit.md`). At the four corners of the design the shares are
+0.015 to 0.1, so the bound does not bind there.
+
 The bench checks the fixture. The measured matrix, put into the package network of `fit.two_port`,
 must give back the application circuit's S21 (fixture_error_db). The fit's worst entry
 (core_fit_misfit) misses by 0.55 of its own size, at every corner. Those are the tank's couplings to
@@ -86,17 +93,18 @@ the large entries by well under 1 %.
 
 ## Figures at the four corners
 
-Each row is `signoff sim signoff/bukaro.toml model --corner CORNER --samples 0` (`make model` runs
-all four). The model is fitted to, and compared with, the extracted LNA (with M1's gate resistance
-estimate), the extracted buffer and detector, and the PTAT on its schematic. S21 of the transistors
-is the application circuit at the same corner and code.
+Each row comes from the model bench of `signoff run signoff/bukaro.toml`, the run that the README
+names (`signoff sim signoff/bukaro.toml model --corner CORNER --samples 0` and `make model` run the
+same bench). The model is fitted to, and compared with, the extraction of all four blocks: the LNA
+with M1's gate resistance estimate, the buffer, the detector and the PTAT with its fingers merged.
+S21 of the transistors is the application circuit at the same corner and code.
 
 | corner | code | S21 transistors | S21 model | gain_error_db | S11 model / transistors | S22 model / transistors | iip3_dbm (model) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 18.961 dB | 18.965 dB | 0.004 | -26.0 / -26.1 dB | -18.6 / -18.5 dB | -13.2 |
-| ss_hot | 3 | 18.951 dB | 18.935 dB | 0.015 | -24.7 / -25.1 dB | -16.2 / -16.2 dB | -10.5 |
-| ss_cold | 3 | 18.124 dB | 18.106 dB | 0.018 | -18.2 / -18.4 dB | -26.3 / -26.4 dB | -16.9 |
-| ff_cold | 2 | 20.050 dB | 20.078 dB | 0.027 | -15.7 / -15.6 dB | -13.3 / -13.2 dB | -15.6 |
+| tt | 3 | 18.971 dB | 18.975 dB | 0.004 | -25.7 / -26.0 dB | -19.0 / -18.8 dB | -13.3 |
+| ss_hot | 3 | 18.926 dB | 18.905 dB | 0.022 | -24.6 / -25.2 dB | -16.6 / -16.5 dB | -10.6 |
+| ss_cold | 3 | 18.098 dB | 18.073 dB | 0.026 | -18.1 / -18.4 dB | -27.1 / -27.2 dB | -17.0 |
+| ff_cold | 2 | 20.087 dB | 20.120 dB | 0.034 | -15.6 / -15.6 dB | -13.4 / -13.3 dB | -15.6 |
 
 The follower's cubic term (cubic_follower, per V^2) is 8.2 at tt, 4.0 at ss_hot, 17.9 at ss_cold
 and 20.7 at ff_cold, while M1's stays between 8.5 and 10.7. At the cold corners the follower is
@@ -114,7 +122,7 @@ compression further up:
 | ss_cold | 4.61 dB | 3.16 dB | 5.30 dB |
 | ff_cold | 4.16 dB | 2.62 dB | 4.69 dB |
 
-The model's IIP3 has not been set against a two-tone run of the transistors here.
+The model's IIP3 is set against the two-tone run of the transistors in `doc/sweeps.md`.
 
 ## Planted fault
 
