@@ -215,10 +215,13 @@ def plot_startup():
         plot = read_raw(path)[0]
         time = np.real(plot.vectors["time"])
         supply = np.real(plot.vectors["v(vboard)"])
-        ls_current = np.real(plot.vectors["ls_current"])
-        rest_current = np.real(plot.vectors["rest_current"])
+        # ngspice names a vector made from a branch current as a current, i(ls_current)
+        ls_current = np.real(plot.vectors.get("ls_current", plot.vectors.get("i(ls_current)")))
+        rest_current = np.real(plot.vectors.get("rest_current", plot.vectors.get("i(rest_current)")))
     except (OSError, RawFileError, KeyError, IndexError) as error:
         fail(f"{path.relative_to(ROOT)}: {error}")
+    if ls_current.ndim == 0 or rest_current.ndim == 0:
+        fail(f"{path.relative_to(ROOT)}: the start-up currents are missing")
     figure, current_axis = plt.subplots(figsize=(8, 5), dpi=100)
     current_axis.plot(time * 1e6, ls_current * 1e3, label="M1 (current in Ls)")
     current_axis.plot(time * 1e6, rest_current * 1e3, label="rest of the supply current")
