@@ -292,7 +292,8 @@ def application_section():
         lines.append(f"| {capacitance * 1e12:g} pF | {shown} |")
     ramp_lines = ["| supply ramp | corner | start-up after the ramp |", "|---|---|---|"]
     for corner, ramp_us, start in ramps:
-        ramp_lines.append(f"| {ramp_us:g} us | {corner} | {start:.2f} us |")
+        shown = "settled before the ramp ends" if start == 0 else f"{start:.2f} us"
+        ramp_lines.append(f"| {ramp_us:g} us | {corner} | {shown} |")
     text = [
         f"The bias of M1's gate charges the input DC block through Rb, so start-up slows as that block "
         f"grows. Start-up within {STARTUP_LIMIT_US:g} us at ss_cold holds up to {largest * 1e12:g} pF"
@@ -332,10 +333,9 @@ def sweeps_section():
                         f"{number['band_nf_min_db']:.2f} to {number['band_nf_max_db']:.2f} dB | {number['band_mu_min']:.3f} |")
     except (KeyError, ValueError) as error:
         fail(f"{path.relative_to(ROOT)}: {error}")
-    netlist = "the netlists of the rows (see the netlist column above)"
     return "\n".join([
         "Two tones 1 MHz apart at 401.635 MHz, from a power sweep whose fundamental and third-order",
-        f"lines are fitted with slopes 1 and 3 (`make sweeps`, transistors on {netlist}):",
+        "lines are fitted with slopes 1 and 3 (`make sweeps`, on the same netlists as the rows):",
         "",
         *iip3,
         "",
