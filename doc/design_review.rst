@@ -85,7 +85,7 @@ run that covers each line and what it gave on the schematic. The crossings (R1, 
      - At -20 dBm input the follower's load current exceeds its bias, so the follower sets IIP3.
      - medium, stretch only
      - Raise the follower current within the power margin or lower Rp if the sweep falls short.
-     - ``make sweeps`` (two tones on the transistors, extraction): IIP3 -13.2 dBm at tt and -17.0 dBm
+     - ``make sweeps`` (two tones on the transistors, extraction): IIP3 -13.2 dBm at tt and -17.1 dBm
        at ss_cold, the worst. The model's iip3 row in ``signoff run``: -13.3 dBm at tt, -17.0 dBm
        at ss_cold (``doc/sweeps.md`` compares them).
    * - S1
@@ -200,7 +200,7 @@ blocks come from the run that the README names).
      - The follower runs 3 mA, chosen for S22 at ff_cold within the power limit. The cubic term of
        the model is to be fitted from a large-signal run.
      - headroom bench: 19.3 dB small-signal gain, 16.2 dB at -20 dBm (schematic). ``make sweeps``:
-       IIP3 of at least -17.0 dBm at every corner (extraction), above the -20 dBm stretch row; the
+       IIP3 of at least -17.1 dBm at every corner (extraction), above the -20 dBm stretch row; the
        model's cubic terms are fitted per stage from a large-signal run (``doc/model.md``).
    * - D6
      - Magic writes every finger of the PTAT as a transistor of its own (1249 against 91 in the

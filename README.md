@@ -53,7 +53,7 @@ the model's own S21 is at least 18.07 dB. Power at tt is 18.0 mW at 1.98 V and 3
 rows on the extraction, and its layout fault is caught by LVS.
 
 The long runs are recorded apart from CI: two-tone IIP3 on the transistors of -13.2 dBm at tt and
--17.0 dBm at worst (ss_cold), and the band from 354.2 to 462.5 MHz, in `doc/sweeps.md`; the
+-17.1 dBm at worst (ss_cold), and the band from 354.2 to 462.5 MHz, in `doc/sweeps.md`; the
 crossings and the application conditions that they set (input DC block at most 120 pF, supply ramp
 of 10 us or more) in `doc/crossings.md`.
 
