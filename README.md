@@ -64,6 +64,12 @@ of 10 us or more) in `doc/crossings.md`.
 | bukaro_det | 4640 |
 | bukaro_ptat | 80377 |
 
+`.ci/run` took 2076 s (35 minutes) on the 8-core machine here, on a fresh clone of commit 6a39c44
+with an empty HOME, and both configurations ended SIGNOFF PASS with the figures above. That is over
+the 30-minute aim. The spec rows took 1558 s of it, most of that in the 34 testmode transients
+(four corners and 30 mismatch samples at `reltol=1e-5`), and the whole-front-end benches still
+simulate the LNA's extraction finger by finger. Later commits change documents only.
+
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts.
 
