@@ -68,7 +68,9 @@ of 10 us or more) in `doc/crossings.md`.
 with an empty HOME, and both configurations ended SIGNOFF PASS with the figures above. That is over
 the 30-minute aim. The spec rows took 1558 s of it, most of that in the 34 testmode transients
 (four corners and 30 mismatch samples at `reltol=1e-5`), and the whole-front-end benches still
-simulate the LNA's extraction finger by finger. Later commits change documents only.
+simulate the LNA's extraction finger by finger. Later commits change documents, and the comment
+on the patched line of the model fault, which said 125 ohm and now names the slip; a second `.ci/run`
+was started on that commit at the end of the session.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts.
