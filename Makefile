@@ -10,6 +10,9 @@ corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),
 
 .PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged extract model test sweeps sparams datasheet signoff-run
 
+# The model is compiled before any sign-off run, since signoff/bukaro.toml loads it into every simulation.
+MODEL_OSDI := build/bukaro.osdi
+
 # Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,35 +24,39 @@ $(PYTHON_VENV)/.done:
 	$(PYTHON) -m pip install -q numpy scipy scikit-rf matplotlib pillow pytest
 	touch $@
 
-sim: setup
+# Every target that simulates the front end needs the drawn leaves' extraction and the compiled
+# model, which signoff/bukaro.toml loads into every simulation.
+FRONT_END := setup gate-estimate ptat-merged $(MODEL_OSDI)
+
+sim: $(FRONT_END)
 	$(PYTHON) benches/sim_summary.py $(CORNER) $(VDD) $(TEMP)
 
-noise: setup
+noise: $(FRONT_END)
 	signoff sim signoff/bukaro.toml noise --corner $(corner_name) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
-trim: setup
+trim: $(FRONT_END)
 	signoff sim signoff/bukaro.toml trim --corner $(corner_name) --samples 0
 
-testmode: setup
+testmode: $(FRONT_END)
 	signoff sim signoff/bukaro.toml testmode --corner $(corner_name) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
-trim-table: setup
+trim-table: $(FRONT_END)
 	$(PYTHON) benches/trim_table.py
 
 detector-cal: setup layout
 	$(PYTHON) benches/detector/calibrate.py
 
-crossings: setup
+crossings: $(FRONT_END)
 	$(PYTHON) benches/crossings.py
 
 # long runs, not in CI
-sweeps: setup
+sweeps: $(FRONT_END)
 	$(PYTHON) benches/sweeps.py
 
-sparams: setup
+sparams: $(FRONT_END)
 	$(PYTHON) benches/sparams.py
 
-slope:
+slope: $(FRONT_END)
 	python3 benches/ptat/slope.py
 
 # Magic carries on after a Tcl error, so a block counts as drawn only when its GDS is written anew.
@@ -69,8 +76,6 @@ gate-estimate: layout
 	signoff extract signoff/bukaro_core.toml bukaro_lna
 	python3 layout/gate_estimate.py
 
-# The model is compiled before any sign-off run, since signoff/bukaro.toml loads it into every simulation.
-MODEL_OSDI := build/bukaro.osdi
 MODEL_CORNERS := $(shell python3 -c "import tomllib; print(' '.join(corner['name'] for corner in tomllib.load(open('signoff/bukaro.limits.toml', 'rb'))['corner']))")
 
 $(MODEL_OSDI): model/bukaro.va
@@ -78,7 +83,7 @@ $(MODEL_OSDI): model/bukaro.va
 	openvaf model/bukaro.va -o $@
 
 # fit and run the model at every corner of the limits, one corner at a time
-model: setup gate-estimate ptat-merged $(MODEL_OSDI)
+model: $(FRONT_END)
 	@test -n "$(MODEL_CORNERS)" || { echo "model: no corners in signoff/bukaro.limits.toml" >&2; exit 1; }
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/bukaro.toml model --corner $$corner --samples 0 || exit 1; \
@@ -93,7 +98,7 @@ extract: gate-estimate ptat-merged
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
-test: setup gate-estimate ptat-merged $(MODEL_OSDI)
+test: $(FRONT_END)
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
 	signoff run signoff/bukaro_core.toml
@@ -101,7 +106,7 @@ test: setup gate-estimate ptat-merged $(MODEL_OSDI)
 	@cat signoff/pending
 
 # The datasheet reads the last whole signoff run, the sweeps and the crossings, and makes any that is missing.
-signoff-run: setup gate-estimate ptat-merged $(MODEL_OSDI)
+signoff-run: $(FRONT_END)
 	signoff run signoff/bukaro.toml
 
 datasheet: setup
