@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import detector, noise, trim, values  # noqa: E402
+from model import fit  # noqa: E402
 from meas.raw import RawFileError, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +45,13 @@ PINS = [
     ("TRIM2..TRIM0", "static", "PTAT slope code in two's complement (000 centre, 100 is -4, 011 is +3)"),
     ("TSEL", "static", "0 normal (ATB sources IB_TEST), 1 test (ATB carries the detector's hold node)"),
     ("ATB", "analog", "test bus, held at 0.9 V by the tester at TSEL=0, read by a 1 Mohm, 10 pF meter at TSEL=1"),
+    ("PD", "static", "1 powers the macro down, 0 (or open) runs it"),
+    ("IB_MIX", "bias out", "20 uA sink for the downconverter's mirror, free of the code, off at PD=1"),
 ]
+
+# rows shown corner by corner
+POWER_DOWN_ROWS = ("standby", "standby_hot", "wakeup")
+ESD_ROWS = ("esd_rfin", "esd_trim")
 
 
 class DatasheetError(RuntimeError):
@@ -130,6 +137,24 @@ def mismatch_table(figures, rows):
         numbers = [figure.value for figure in found]
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {len(found)} | {min(numbers):.4g} | "
                      f"{max(numbers):.4g} |")
+    return "\n".join(lines)
+
+
+def corner_table(figures, rows, names):
+    """One line for each corner and setting of the named rows, in the order the run gave them."""
+    lines = ["| row | limit | where | figure | netlist |", "|---|---|---|---|---|"]
+    for spec in rows:
+        if spec["name"] not in names or spec.get("samples"):
+            continue
+        unit = f" {spec.get('unit', '')}".rstrip()
+        try:
+            found = values.of_row(figures, spec["name"])
+        except values.ValuesError:
+            lines.append(f"| {spec['name']} | {limit_text(spec)} | not run | | |")
+            continue
+        for figure in found:
+            lines.append(f"| {spec['name']} | {limit_text(spec)} | {figure.where} | {figure.value:.4g}{unit} | "
+                         f"{netlist_words(figure)} |")
     return "\n".join(lines)
 
 
@@ -355,6 +380,10 @@ def sweeps_section():
 def write(report):
     figures = values.load(SPEC / "values.csv")
     rows = limit_rows()
+    try:
+        board = fit.read_package()
+    except fit.FitError as error:
+        fail(str(error))
     power, power_command, power_netlist = power_table()
     spreads = plot_nf_trim()
     plot_startup()
@@ -385,7 +414,9 @@ detector reads the gain on an analog test bus.
 |---|---|---|
 """ + "\n".join(f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS) + f"""
 
-TRIM2..TRIM0 and TSEL are static pins with on-core pull-downs, so an open pin reads 0.
+TRIM2..TRIM0, TSEL and PD are static pins with on-core pull-downs, so an open pin reads 0. Every pin
+but IB_MIX has a bond pad with ESD diodes on the core, and a rail clamp sits between VDD and VSS.
+IB_MIX stays on the die for the downconverter and has no pad.
 
 ## Operating conditions
 
@@ -395,8 +426,8 @@ TRIM2..TRIM0 and TSEL are static pins with on-core pull-downs, so an open pin re
 | temperature | -40 to 85 C |
 | frequency | 401.635 MHz (band 354.2 to 462.5 MHz recorded) |
 | source and load | 50 ohm, through 100 pF DC blocks |
-| board inductors | Lg 52 nH, Ls 0.65 nH, Ld 33 nH, each Q = 10 at 401.635 MHz |
-| bond wires | 1 nH and 0.1 ohm on every pin, 0.2 pF on each RF pad |
+| board inductors | Lg {board['lg'] * 1e9:g} nH, Ls {board['ls'] * 1e9:g} nH, Ld {board['ld'] * 1e9:g} nH, each Q = {board['qind']:g} at 401.635 MHz |
+| bond wires | {board['lbond'] * 1e9:g} nH and {board['rbond']:g} ohm on every pin; the pads are drawn on the core |
 
 The rows are judged at four corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss,
 1.62 V, -40 C), both with high resistors and capacitors, and ff_cold (ff, 1.98 V, -40 C) with low
@@ -429,6 +460,16 @@ applies at tt and 27 C.
 
 {power}
 
+## Power-down
+
+PD = 1 holds the PTAT reference off and pulls every mirror's gate to VSS, so the supply carries
+leakage only. When PD falls, a one-shot from its edge recharges the input DC block through a switch
+from the LNA's mirror, and the bias settles without waiting on Rb. Standby current is read from VDD
+after a supply ramp taken with PD high, and wake-up is counted from PD's falling edge until M1's
+current stays within 1 % of its final value, from the same signoff run.
+
+{corner_table(figures, rows, POWER_DOWN_ROWS)}
+
 ## Trim
 
 The tester trims each die once at 27 C and 1.8 V. With TSEL = 0 it holds ATB at 0.9 V and reads the
@@ -450,6 +491,16 @@ reading between tone on and tone off gives the tone's amplitude at RFOUT through
 `data/detector_cal.spice` (made at tt, 1.8 V, on the detector's extraction), and so the gain.
 
 ![detector step](datasheet_detector.png)
+
+## ESD
+
+An HBM source (100 pF through 1.5 kohm and 7.5 uH) discharges into one pin with VSS grounded and
+every other pin open, in both polarities, with the kit's diode and MOS models. The figure is the
+peak voltage left across the gates behind that pin: RFIN to VSS and to LSRC at 1 kV, and the core
+side of TRIM0's resistor to VSS at 2 kV. The kit's models have no snapback or thermal failure, so
+these runs show the current path and the voltage that it leaves, not that the devices survive.
+
+{corner_table(figures, rows, ESD_ROWS)}
 
 ## Application conditions
 

@@ -99,6 +99,20 @@ def test_package_values():
     assert board["tc1"] == pytest.approx(2e-3)
 
 
+def test_package_with_drawn_pads(tmp_path):
+    text = re.sub(r"(?m)^Cpad_\w+ .*\n", "", fit.PACKAGE.read_text())
+    (tmp_path / "package.spice").write_text(text)
+    assert fit.read_package(tmp_path / "package.spice")["cpad"] == 0.0
+
+
+def test_package_with_uneven_stand_ins(tmp_path):
+    text = re.sub(r"(?m)^Cpad_\w+ .*\n", "", fit.PACKAGE.read_text())
+    text += "Cpad_rfin RFIN 0 0.2p\nCpad_lsrc LSRC 0 0.2p\nCpad_ltank LTANK 0 0.3p\nCpad_rfout RFOUT 0 0.2p\n"
+    (tmp_path / "package.spice").write_text(text)
+    with pytest.raises(fit.FitError, match="pad capacitance"):
+        fit.read_package(tmp_path / "package.spice")
+
+
 def test_package_missing_value(tmp_path):
     text = fit.PACKAGE.read_text().replace(".param lg = 52n\n", "")
     (tmp_path / "package.spice").write_text(text)
