@@ -71,10 +71,12 @@ layout:
 	  echo "layout: build/layout/$$block.gds"; \
 	done
 
-# The LNA is simulated from its extraction plus an estimate of M1's gate resistance.
+# The LNA is simulated from its extraction plus an estimate of M1's gate resistance, with its parallel
+# fingers and MIM units merged.
 gate-estimate: layout
 	signoff extract signoff/bukaro_core.toml bukaro_lna
 	python3 layout/gate_estimate.py
+	python3 layout/merge_fingers.py bukaro_lna_gate
 
 MODEL_CORNERS := $(shell python3 -c "import tomllib; print(' '.join(corner['name'] for corner in tomllib.load(open('signoff/bukaro.limits.toml', 'rb'))['corner']))")
 
