@@ -7,8 +7,10 @@
 .param tone_emf = 11.247m
 .param tone_start = 0.5u
 
-* The step is about 1 mV on a node near 0.27 V, which the default reltol does not resolve.
-.options reltol=1e-5
+* The ATB step is a few mV on a node near 0.27 V, which the default reltol does not resolve. At
+* reltol=1e-4 the time step must also be capped at 70 ps, about 36 points a period
+* (doc/failure_det_reltol.md).
+.options reltol=1e-4
 Vsup vboard 0 {vdd}
 Vport1 src1 tone dc 0 ac 1
 Btone tone 0 v = {tone_emf}*sin(2*3.14159265*401.635e6*(time - tone_start))*(time > tone_start ? 1 : 0)
@@ -24,7 +26,7 @@ reset
 .include trim_pick.inc
 
 * tone off, then on
-tran 0.1n 3u 0 0.1n
+tran 0.07n 3u 0 0.07n
 meas tran atb_off avg v(atb) from=0.3u to=0.5u
 meas tran atb_on avg v(atb) from=2.7u to=3u
 let delta_v_mv = (atb_on - atb_off)*1e3
