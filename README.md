@@ -90,7 +90,7 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Othe
 | `make trim CORNER=tt` | the production pick at 27 C and 1.8 V, then NF from -40 to 85 C (the trim bench) |
 | `make testmode CORNER=ss VDD=1.62 TEMP=85` | the tester's detector reading against S21 |
 | `make layout` | draws every block of `layout/` in batch Magic into `build/layout/` |
-| `make gate-estimate` | extracts the LNA and adds M1's gate resistance estimate, which the rows simulate |
+| `make gate-estimate` | extracts the LNA, adds M1's gate resistance estimate and merges its parallel fingers and MIM units, which the rows simulate |
 | `make ptat-merged` | extracts the PTAT and merges its parallel fingers, which the rows simulate |
 | `make extract` | DRC (Magic and KLayout), netgen LVS and capacitance extraction of the core through `signoff` |
 | `make model` | fits the Verilog-A model at each corner, compiles it with OpenVAF and compares its gain (about 2 minutes a corner) |

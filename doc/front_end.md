@@ -188,8 +188,9 @@ At res high (poly 53.5 ohm/sq, licon 213.9 ohm, vias about twice typical) the sa
 the channel alone. The estimate is carried into simulation as a resistor in series with M1's gate
 only, since XCex joins RFIN at the plate side of the feed: `make gate-estimate` extracts the LNA with
 `signoff extract` and `layout/gate_estimate.py` moves the gates of M1's 64 fingers onto a node of
-their own behind a 4.0 ohm resistor marked as an estimate. `signoff/bukaro.toml` simulates that
-netlist for bukaro_lna (its `extracted` key). On the schematic, 4 ohm there
+their own behind a 4.0 ohm resistor marked as an estimate. `layout/merge_fingers.py` then merges
+the parallel fingers and MIM units (`doc/layout.md`), and `signoff/bukaro.toml` simulates the
+result for bukaro_lna (its `extracted` key). On the schematic, 4 ohm there
 moved NF from 2.24 to 2.29 dB at tt and from 2.81 to 2.86 dB at ss_hot (`signoff sim
 signoff/bukaro.toml rf --corner C --schematic --samples 0` with a resistor added by hand, not
 committed).

@@ -80,6 +80,7 @@ at or below 0.45 V (R5) and the step at 5 mV or more, two thirds of its typical 
 ```
 make layout     # every layout/*.tcl in batch Magic, writes build/layout/BLOCK.gds and BLOCK.log
 make extract    # signoff run signoff/bukaro_core.toml --only drc,lvs,pex, then signoff extract
+make gate-estimate  # the LNA's extraction with M1's gate estimate, fingers and MIM units merged, which the rows simulate
 make ptat-merged  # the PTAT's extraction with its parallel fingers merged, which the rows simulate
 ```
 
@@ -194,6 +195,76 @@ capacitor stays. The `[[cell]]` entry of `signoff/bukaro.toml` names the result,
 `build/extracted/bukaro_ptat_merged.spice`, as the block's `extracted` netlist, and signoff matches it
 against the schematic before each run. The PTAT's fault rebuilds with `make layout ptat-merged`, so
 the planted slip reaches the merged netlist too.
+
+## The LNA as simulated
+
+Magic writes M1 and M2 as 64 fingers each and every MIM unit of the LNA as a capacitor of its own,
+133 transistors and 41 MIM units in all. `make gate-estimate` extracts the block, moves M1's fingers
+behind the 4 ohm gate resistance estimate (`layout/gate_estimate.py`, see `doc/front_end.md`), and
+then runs `layout/merge_fingers.py bukaro_lna_gate`, which writes
+`build/extracted/bukaro_lna_gate_merged.spice`. The `[[cell]]` entry of `bukaro_lna` in
+`signoff/bukaro.toml` names that file as `extracted`, so the estimate resistor is simulated with
+the merged devices. Half of the fingers of M1 and of M2 are drawn with drain and source exchanged, and
+the merge keeps the two orientations apart, so each device becomes two instances of 32. MIM units
+merge when they share model, w, l and both plates in the same order (top plate first). The block goes
+from 174 devices to 14, and the resistors and every extracted capacitor stay as Magic wrote them.
+The script merges whatever it finds by those rules, so a device added later simply becomes one
+more instance.
+
+The kit's `sky130_fd_pr__cap_mim_m3_1` has two multipliers. ngspice's `m` on the instance multiplies
+the capacitance and the series resistance, while the subcircuit's own `mf` only divides the mismatch
+sigma by sqrt(mf). We checked this in an AC deck from 0.1 to 1 GHz at tt with 22.36 um units behind
+50 ohm. Two units in parallel and one unit with `m=2` both gave 2.02936 pF and 0.02457 ohm, and one
+unit with `mf=2` alone gave 1.01468 pF and 0.04914 ohm. Over 200 copies at `tt_mm`, single units
+spread by 0.122 % (sigma), `m=4 mf=4` by 0.063 % and `m=4` alone by 0.127 %. A merged MIM therefore
+gets both `m` and `mf` set to its unit count, as a merged transistor gets `m` and `mult`. signoff's
+match sees the same total MIM area (4999.7 um^2 for the ten XCbias units) and passes, and all of
+Magic's wiring capacitance is kept.
+
+| figure | tt, finger by finger | tt, merged | ss_cold, finger by finger | ss_cold, merged |
+|---|---|---|---|---|
+| S21 (dB) | 18.971 | 18.971 | 18.098 | 18.098 |
+| NF (dB) | 2.4526 | 2.4526 | 2.0097 | 2.0097 |
+| S11 (dB) | -25.966 | -25.966 | -18.395 | -18.395 |
+| least mu | 1.1394 | 1.1394 | 1.1598 | 1.1598 |
+| ATB step (mV) | 8.1327 | 8.1327 | 8.1497 | 8.1497 |
+| detector error (dB) | 0.5637 | 0.5637 | 0.7183 | 0.7183 |
+| start-up after the ramp (us) | 1.3416 | 1.3416 | 0.67427 | 0.67427 |
+| power (mW) | 16.124 | 16.124 | 9.6366 | 9.6366 |
+
+Every figure is the same to the digits printed, from `signoff sim signoff/bukaro.toml BENCH
+--corner C --samples 0` for rf, testmode, startup and power, run on the netlist as extracted from a
+copy of the tree at commit d99da42 and on the merged one. Each call spends about 45 s extracting
+and matching the four blocks before the deck runs, so the deck's own time is given beside the call's.
+
+| bench | finger by finger, tt / ss_cold | merged, tt / ss_cold |
+|---|---|---|
+| rf | 52 s (6.8 s of deck) / 60 s (6.2 s) | 52 s (4.5 s) / 50 s (4.4 s) |
+| startup | 55 s (6.7 s) / 58 s (6.9 s) | 50 s (4.3 s) / 56 s (4.6 s) |
+| power | 53 s (5.0 s) / 51 s (4.7 s) | 47 s (3.1 s) / 53 s (3.6 s) |
+| testmode | 259 s / 267 s (224 s) | 185 s (139 s) / 196 s (142 s) |
+
+The deck time is the span from the run's deck to its log in the run folder. The testmode call at tt
+before the merge was timed as a whole only. Testmode gains most, about 80 s of its 3 us transient,
+because that deck evaluates every device at some 85,000 timepoints.
+
+Each merged instance draws its mismatch once, with the sigma of the sum of its fingers or units
+(the kit divides by sqrt(l w mult) and sqrt(mf)). M1 now has two draws where it had 64, so a sample
+no longer averages many small draws inside the netlist but takes one draw of the same spread. The
+kit's draws are also taken in netlist order, so the merge changes every block's draw in a given
+sample, not only the LNA's. The IB_TEST reading of sample 1, which comes from the PTAT, moved from
+10.033 to 9.723 uA. The mismatch rows are therefore new draws of the same spread, and their extremes
+move within it.
+
+| row | limit | finger by finger | merged |
+|---|---|---|---|
+| `s21_mismatch` (dB) | at least 15 | 18.162 to 19.642 (sigma 0.388) | 18.205 to 19.791 (sigma 0.376) |
+| `nf_mismatch` (dB) | at most 4.5 | 2.385 to 2.560 (sigma 0.041) | 2.390 to 2.533 (sigma 0.036) |
+| `s11_mismatch` (dB) | at most -8 | -26.356 to -24.662 (sigma 0.429) | -26.193 to -24.758 (sigma 0.320) |
+
+Both are `signoff sim signoff/bukaro.toml rf --corner tt --samples 30 -j 1`, which took 282 s
+before the merge and 211 s after it. The other mismatch rows (`detector_mismatch`,
+`startup_mismatch`, `nf_spread_mismatch`) were not rerun over their samples.
 
 ## Areas
 
