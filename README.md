@@ -67,10 +67,17 @@ of 10 us or more) in `doc/crossings.md`.
 `.ci/run` took 2076 s (35 minutes) on the 8-core machine here, on a fresh clone of commit 6a39c44
 with an empty HOME, and both configurations ended SIGNOFF PASS with the figures above. That is over
 the 30-minute aim. The spec rows took 1558 s of it, most of that in the 34 testmode transients
-(four corners and 30 mismatch samples at `reltol=1e-5`), and the whole-front-end benches still
-simulate the LNA's extraction finger by finger. Later commits change documents, and the comment
-on the patched line of the model fault, which said 125 ohm and now names the slip; a second `.ci/run`
-was started on that commit at the end of the session.
+(four corners and 30 mismatch samples at `reltol=1e-5`), and the whole-front-end benches then
+simulated the LNA's extraction finger by finger. Later commits change documents, and the comment
+on the patched line of the model fault, which said 125 ohm and now names the slip. A second
+`.ci/run` took 2229 s.
+
+Since then the LNA's extraction is simulated with its fingers and MIM units merged
+(`doc/layout.md`), and testmode runs at `reltol=1e-4` with a 70 ps step cap
+(`doc/failure_det_reltol.md`). A testmode run takes about 75 s of ngspice instead of about 220 s, and
+the model bench about 80 s instead of 125 s. From the time of each bench's run and the number of
+runs that `signoff run` makes on 8 cores, we expect `.ci/run` to take about 19 to 25 minutes, but no
+whole run has been made since.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts.
