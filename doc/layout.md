@@ -243,10 +243,20 @@ and matching the four blocks before the deck runs, so the deck's own time is giv
 | startup | 55 s (6.7 s) / 58 s (6.9 s) | 50 s (4.3 s) / 56 s (4.6 s) |
 | power | 53 s (5.0 s) / 51 s (4.7 s) | 47 s (3.1 s) / 53 s (3.6 s) |
 | testmode | 259 s / 267 s (224 s) | 185 s (139 s) / 196 s (142 s) |
+| trim | 75 s (13.7 s) / | 54 s (7.3 s) / |
+| model | 183 s (124 s) / | 133 s (79 s) / |
 
-The deck time is the span from the run's deck to its log in the run folder. The testmode call at tt
-before the merge was timed as a whole only. Testmode gains most, about 80 s of its 3 us transient,
-because that deck evaluates every device at some 85,000 timepoints.
+The deck time is the span from the run's deck to its log in the run folder (for trim and model,
+the span of the run folder). Testmode was run at its former setting, `reltol=1e-5` with a 0.1 ns
+cap. Its call at tt before the merge was timed as a whole, and a later call at tt, while the
+machine was busier, took 383 s with 330 s of deck. Other runs shared the machine throughout, so
+every time here carries 10 to 20 %. Testmode gains most, about 80 s of its 3 us
+transient, because that deck evaluates every device at some 85,000 timepoints.
+
+The model fault (`tests/faults/model_rp_generic_poly.patch`) is rebuilt with `make gate-estimate`,
+so its slip reaches the merged netlist too. With the patch applied to a copy of the tree,
+`signoff sim signoff/bukaro.toml model --corner tt --samples 0` gave a model S21 of 0.38 dB, so
+`model_s21` still fails under it.
 
 Each merged instance draws its mismatch once, with the sigma of the sum of its fingers or units
 (the kit divides by sqrt(l w mult) and sqrt(mf)). M1 now has two draws where it had 64, so a sample
