@@ -63,3 +63,8 @@ Both columns come from `signoff sim signoff/bukaro.toml testmode --corner C --sa
 merged LNA, before and after the change to `benches/testmode.sp`. The hold node's tone-off level is
 the same to the digits printed (0.27329 V at tt), and the ATB step moves from 8.1327 to 8.1219 mV at
 tt. The `signoff sim` call takes about 45 s more than the deck, for extraction and matching.
+
+The first three mismatch samples of `detector_mismatch` move the same way. `signoff sim
+signoff/bukaro.toml testmode --corner tt --samples 3 -j 1` on the merged LNA gave 0.5580, 0.5863 and
+0.5596 dB with the former setting and 0.5520, 0.5804 and 0.5535 dB with the new one, and the call
+took 671 s against 383 s for the nominal die and the three samples.
