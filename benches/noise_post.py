@@ -22,8 +22,10 @@ def main():
         vectors = read_raw(folder / "noise_split.raw")[0].vectors
         split = noise.shares(vectors)
         nf_db = float(noise.nf_db_from_inoise(vectors["inoise_spectrum"])[0])
-        m1_flicker = noise.flicker_share(vectors, "xdut.xlna.xm1")
-    except (RawFileError, ValueError, KeyError, IndexError) as error:
+        # M1 is XM1 in the schematic, and the merged fingers on m1_gate in the extraction
+        m1 = noise.gate_instances((folder / "cells.spice").read_text(), "bukaro_lna", ("RFIN", "m1_gate"))
+        m1_flicker = noise.flicker_share(vectors, [f"xdut.xlna.{name}" for name in m1])
+    except (OSError, RawFileError, ValueError, KeyError, IndexError) as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
 

@@ -1,4 +1,6 @@
 """Noise figure from ngspice .noise output, and the Friis cascade."""
+import re
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -75,10 +77,37 @@ def shares(vectors):
                   key=lambda item: -item[1])
 
 
-def flicker_share(vectors, path):
-    """Share in percent of the output noise power in the flicker part of one MOSFET."""
+def flicker_share(vectors, paths):
+    """Share in percent of the output noise power in the flicker parts of one or more MOSFET instances."""
     total = float(np.abs(np.ravel(vectors["onoise_spectrum"])[0])) ** 2
-    parts = [name for name in vectors if name.startswith(f"onoise.m.{path}.m") and name.endswith(".1overf")]
-    if len(parts) != 1:
-        raise ValueError(f"no single flicker part for {path}")
-    return 100 * float(np.abs(np.ravel(vectors[parts[0]])[0])) ** 2 / total
+    power = 0.0
+    for path in [paths] if isinstance(paths, str) else paths:
+        parts = [name for name in vectors if name.startswith(f"onoise.m.{path}.m") and name.endswith(".1overf")]
+        if len(parts) != 1:
+            raise ValueError(f"no single flicker part for {path}")
+        power += float(np.abs(np.ravel(vectors[parts[0]])[0])) ** 2
+    return 100 * power / total
+
+
+def gate_instances(netlist, subckt, gates):
+    """Names of the MOSFET instances in one subcircuit whose gate is on one of the given nets.
+
+    An extraction names its devices by number and splits a device into its merged fingers, so the
+    input device is found by its gate net rather than by its schematic name.
+    """
+    names, inside = [], False
+    wanted = {gate.lower() for gate in gates}
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xXmM" and len(words) > 5 and re.match(r"sky130_fd_pr__[np]fet_", words[5]):
+            if words[2].lower() in wanted:
+                names.append(words[0].lower())
+    if not names:
+        raise ValueError(f"no MOSFET with its gate on {', '.join(sorted(wanted))} in {subckt}")
+    return names

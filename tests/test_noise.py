@@ -81,6 +81,35 @@ def test_noise_split_flicker_part():
     assert noise.flicker_share(split_vectors(), "xdut.xlna.xm1") == pytest.approx(100 * 1 / 30)
 
 
+def test_noise_split_flicker_of_merged_fingers():
+    vectors = split_vectors()
+    vectors["onoise.m.xdut.xlna.x6.msky130_fd_pr__nfet_01v8.1overf"] = [2.0e-9]
+    assert noise.flicker_share(vectors, ["xdut.xlna.xm1", "xdut.xlna.x6"]) == pytest.approx(100 * 5 / 30)
+    with pytest.raises(ValueError):
+        noise.flicker_share(vectors, ["xdut.xlna.x7"])
+
+
+LNA_NETLIST = """
+.subckt bukaro_lna VDD VSS RFIN LSRC LTANK IB_LNA IB_CAS PRECHARGE
+Rgate_m1_estimate RFIN m1_gate 4.0
+X4 LSRC m1_gate drain1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 m=32 mult=32
+X5 IB_LNA PRECHARGE RFIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X6 drain1 m1_gate LSRC VSS sky130_fd_pr__nfet_01v8 w=5 l=0.18 m=32 mult=32
+.ends
+.subckt bukaro_buf VDD VSS LTANK RFOUT IB_BUF
+X1 VDD m1_gate RFOUT VSS sky130_fd_pr__nfet_01v8 w=66 l=0.15
+.ends
+"""
+
+
+def test_input_device_found_by_its_gate():
+    assert noise.gate_instances(LNA_NETLIST, "bukaro_lna", ("RFIN", "m1_gate")) == ["x4", "x6"]
+    schematic = "XM1 drain1 RFIN LSRC VSS sky130_fd_pr__nfet_01v8 w=320 l=0.18\n"
+    assert noise.gate_instances(f".subckt bukaro_lna A\n{schematic}.ends\n", "bukaro_lna", ("RFIN",)) == ["xm1"]
+    with pytest.raises(ValueError):
+        noise.gate_instances(LNA_NETLIST, "bukaro_det", ("RFIN",))
+
+
 def test_noise_split_refuses_parts_that_do_not_add_up():
     with pytest.raises(ValueError):
         noise.shares(split_vectors(total=2e-9))
