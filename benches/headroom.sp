@@ -11,7 +11,7 @@ Vport1 src1 0 dc 0 sin(0 {amp} 401.635e6)
 Vport2 src2 0 0
 Vls lsgnd 0 0
 Xpkg src1 p1 src2 p2 vboard lsgnd rfin lsrc ltank rfout vdd vss bukaro_package
-Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb bukaro
+Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb pd ib_mix bukaro
 
 .control
 .include trim_pick.inc

@@ -13,7 +13,7 @@ Vtone2 tone_mid 0 dc 0 sin(0 {amp} 402.135e6)
 Vport2 src2 0 0
 Vls lsgnd 0 0
 Xpkg src1 p1 src2 p2 vboard lsgnd rfin lsrc ltank rfout vdd vss bukaro_package
-Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb bukaro
+Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb pd ib_mix bukaro
 
 .save v(p2) v(src1) i(vatb)
 

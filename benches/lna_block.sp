@@ -14,7 +14,7 @@ Iiblna vdd iblna 100u
 Iibcas vdd ibcas 10u
 Iibbuf vdd ibbuf 100u
 
-Xlna vdd vss rfin lsrc ltank iblna ibcas bukaro_lna
+Xlna vdd vss rfin lsrc ltank iblna ibcas vss bukaro_lna
 Xbuf vdd vss ltank rfout ibbuf bukaro_buf
 
 .control

@@ -42,10 +42,11 @@ Lfix_vdd vboard fix_vdd_bond {lbond}
 Rfix_vdd fix_vdd_bond fix_vdd {rbond}
 Lfix_vss 0 fix_vss_bond {lbond}
 Rfix_vss fix_vss_bond fix_vss {rbond}
-Xfix fix_vdd fix_vss fix_rfin fix_lsrc fix_ltank fix_rfout trim2 trim1 trim0 tsel fix_atb bukaro
+Xfix fix_vdd fix_vss fix_rfin fix_lsrc fix_ltank fix_rfout trim2 trim1 trim0 tsel fix_atb pd fix_ib_mix bukaro
 Vfix_atb fix_atb_force 0 {{0.9*atb_hold}}
 Rfix_atb fix_atb_force fix_atb {{atb_hold > 0.5 ? 1m : 1meg}}
 Cfix_meter fix_atb 0 10p
+Xfix_mix_load fix_ib_mix fix_ib_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vfix_rfin fix_rfin_drive 0 dc 0 ac 0
 Cfix_rfin fix_rfin_drive fix_rfin 1u
 Vfix_lsrc fix_lsrc_drive 0 dc 0 ac 0

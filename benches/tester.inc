@@ -1,6 +1,6 @@
 * Tester connections: trim pins, test select and the analog test bus
 
-* The tester drives TRIM2..0 and TSEL to 0 or VDD. On ATB it either holds 0.9 V (atb_hold = 1, for
+* The tester drives TRIM2..0, TSEL and PD to 0 or VDD. On ATB it either holds 0.9 V (atb_hold = 1, for
 * the IB_TEST reading) or presents its 1 Mohm, 10 pF meter (atb_hold = 0).
 .param trim_bit2 = 0 trim_bit1 = 0 trim_bit0 = 0
 .param tsel_bit = 0 atb_hold = 1
@@ -13,6 +13,16 @@ Vtsel tsel 0 {tsel_bit*vdd}
 Vatb atb_force 0 {0.9*atb_hold}
 Ratb atb_force atb {atb_hold > 0.5 ? 1m : 1meg}
 Cmeter atb 0 10p
+
+* PD follows the board supply at pd_bit = 1, so it is high from the start of a ramp. A deck that
+* releases it sets pd_fall_us, and the tester's driver falls in 10 ns through 50 ohm.
+.param pd_bit = 0 pd_fall_us = 1e3
+Vpd_edge pd_level 0 pwl(0 1 {pd_fall_us*1u} 1 {pd_fall_us*1u + 10n} 0)
+Bpd pd_drive 0 v = {pd_bit}*v(vboard)*v(pd_level)
+Rpd pd_drive pd 50
+
+* IB_MIX into a diode-connected nMOS, as the downconverter's mirror will take its 20 uA
+Xmix_load ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * thresholds of the production pick
 .include ../data/trim_thresholds.spice

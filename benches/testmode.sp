@@ -15,7 +15,7 @@ Btone tone 0 v = {tone_emf}*sin(2*3.14159265*401.635e6*(time - tone_start))*(tim
 Vport2 src2 0 dc 0 ac 0
 Vls lsgnd 0 0
 Xpkg src1 p1 src2 p2 vboard lsgnd rfin lsrc ltank rfout vdd vss bukaro_package
-Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb bukaro
+Xdut vdd vss rfin lsrc ltank rfout trim2 trim1 trim0 tsel atb pd ib_mix bukaro
 
 .control
 alterparam tsel_bit = 1

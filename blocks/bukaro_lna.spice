@@ -1,6 +1,6 @@
 * Bukaro cascode LNA: inductively degenerated common source with a tuned load
 
-.subckt bukaro_lna VDD VSS RFIN LSRC LTANK IB_LNA IB_CAS
+.subckt bukaro_lna VDD VSS RFIN LSRC LTANK IB_LNA IB_CAS PRECHARGE
 
 * bias mirror, cascoded as M1 and M2 are
 * XMdiode's drain sits below XMcasrep, so it sees M1's own Vds whatever the supply does.
@@ -17,6 +17,11 @@ XCbias8 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias9 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCbias10 IB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=4 ; 2.4 kohm, 12 % of the output noise, Rb (100 pF + Ctot) settles 1.8 us after the ramp at ss_cold
+
+* precharge of the input DC block after a power-down
+* The mirror's 100 uA charges the board's DC block through XMprecharge in well under a microsecond,
+* where Rb alone would take about 2.3 us. The switch is small, since its capacitance adds to RFIN.
+XMprecharge IB_LNA PRECHARGE RFIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; near 1 kohm on, a few fF on RFIN
 
 * cascode gate stack
 * The stack sits one M1-density Vgs plus 10 uA times XRcas up, so M1's Vds holds near 0.3 V over the supply.

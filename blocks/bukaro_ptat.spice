@@ -1,5 +1,5 @@
 * Bukaro PTAT bias: self-cascode PTAT core, Vgs/R current, slope DAC and output mirrors
-.subckt bukaro_ptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST IB_CAS
+.subckt bukaro_ptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST IB_CAS PD IB_MIX PRECHARGE
 
 * core
 * Every device of the loop is a self-cascode. The short, wide top device holds the bottom one's
@@ -17,8 +17,8 @@ XMN2a xmn2_mid nb ns VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4
 XR1 ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.12 ; near 8.3 kohm, sets the 10 uA core current
 
 * start-up
-XMstartup_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up near 1.1 uA, enough to lift st and its wiring during a 10 us ramp
-XMstartup_pull2 st VSS pull VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the pull-up
+XMstartup_pull1 pull hold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up near 1.1 uA, enough to lift st and its wiring during a 10 us ramp
+XMstartup_pull2 st hold pull VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the pull-up, both cut at PD=1
 XMstartup_sense st nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; as XMN1a, sinks far more than the pull-up once the core runs
 XMstartup_inject pb st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only has to pull pb below VDD by a pMOS threshold
 
@@ -32,10 +32,10 @@ XMNca xmnc_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 p
 XMPba xmpb_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a finger, 0.5 uA keeps XMsense deep in weak inversion
 XMPbb ds pb xmpb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; top of the self-cascode
 XMsense ds g2 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; weak inversion, so its Vgs falls about 1 mV/K
-XMfollow pd ds g2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; source follower copies the Vgs onto XR2
+XMfollow pi2 ds g2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; source follower copies the Vgs onto XR2
 XR2 g2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=197 ; near 45 kohm, sized so that pq carries 6 uA at 27 C at every code
-XMPda xmpd_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; I2 diode, 1 uA a finger
-XMPdb pd pd xmpd_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMPda xmpd_mid pi2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; I2 diode, 1 uA a finger
+XMPdb pi2 pi2 xmpd_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 
 * code pull-downs and inverters
 XMpull0b TRIM0 nc pull0_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; top of the self-cascode
@@ -62,26 +62,26 @@ XMinvp_tsel tsel_n TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 XMsinkb sink nc xmsink_mid VSS sky130_fd_pr__nfet_01v8 w=296 l=1 nf=37 ad=85.84 as=85.84 pd=613.5 ps=613.5 ; top of the self-cascode, 32 times the bottom's aspect
 XMsinka xmsink_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=37 l=4 nf=37 ad=10.73 as=10.73 pd=95.46 ps=95.46 ; 37 fingers of core current at code 100
 XMsink_sw sinksum VDD sink VSS sky130_fd_pr__nfet_01v8 w=18.5 l=0.15 nf=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 ; always on, same drop as the switched sinks
-XMsourcea xmsource_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=62 l=4 nf=31 ad=17.98 as=17.98 pd=142 ps=142 ; 31 fingers of I2 at code 100
-XMsourceb source pd xmsource_mid VDD sky130_fd_pr__pfet_01v8_lvt w=496 l=0.35 nf=31 ad=143.8 as=143.8 pd=1010 ps=1010 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsourcea xmsource_mid pi2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=62 l=4 nf=31 ad=17.98 as=17.98 pd=142 ps=142 ; 31 fingers of I2 at code 100
+XMsourceb source pi2 xmsource_mid VDD sky130_fd_pr__pfet_01v8_lvt w=496 l=0.35 nf=31 ad=143.8 as=143.8 pd=1010 ps=1010 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMsource_sw pq VSS source VDD sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=1 ad=8.99 as=8.99 pd=62.58 ps=62.58 ; always on, same drop as the switched sources
 XMsink0b sink0 nc xmsink0_mid VSS sky130_fd_pr__nfet_01v8 w=88 l=1 nf=11 ad=25.52 as=25.52 pd=182.4 ps=182.4 ; top of the self-cascode, 32 times the bottom's aspect
 XMsink0a xmsink0_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=4 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38 ; 11 fingers of core current
 XMsink0_sw sinksum TRIM0 sink0 VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
-XMsource0a xmsource0_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=4 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38 ; 11 fingers of I2
-XMsource0b source0 pd xmsource0_mid VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.35 nf=11 ad=51.04 as=51.04 pd=358.4 ps=358.4 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource0a xmsource0_mid pi2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=4 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38 ; 11 fingers of I2
+XMsource0b source0 pi2 xmsource0_mid VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.35 nf=11 ad=51.04 as=51.04 pd=358.4 ps=358.4 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMsource0_sw pq trim0_n source0 VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; switch, 1 um a finger
 XMsink1b sink1 nc xmsink1_mid VSS sky130_fd_pr__nfet_01v8 w=176 l=1 nf=22 ad=51.04 as=51.04 pd=364.8 ps=364.8 ; top of the self-cascode, 32 times the bottom's aspect
 XMsink1a xmsink1_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=4 nf=22 ad=6.38 as=6.38 pd=56.76 ps=56.76 ; 22 fingers of core current
 XMsink1_sw sinksum TRIM1 sink1 VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
-XMsource1a xmsource1_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 fingers of I2
-XMsource1b source1 pd xmsource1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource1a xmsource1_mid pi2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=22 ad=12.76 as=12.76 pd=100.8 ps=100.8 ; 22 fingers of I2
+XMsource1b source1 pi2 xmsource1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMsource1_sw pq trim1_n source1 VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; switch, 1 um a finger
 XMsink2b sink2 nc xmsink2_mid VSS sky130_fd_pr__nfet_01v8 w=352 l=1 nf=44 ad=102.1 as=102.1 pd=729.5 ps=729.5 ; top of the self-cascode, 32 times the bottom's aspect
 XMsink2a xmsink2_mid nc VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=4 nf=44 ad=12.76 as=12.76 pd=113.5 ps=113.5 ; 44 fingers of core current
 XMsink2_sw sinksum trim2_n sink2 VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; switch, 0.5 um a finger keeps its drop near 20 mV
-XMsource2a xmsource2_mid pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=4 nf=44 ad=25.52 as=25.52 pd=201.5 ps=201.5 ; 44 fingers of I2
-XMsource2b source2 pd xmsource2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=704 l=0.35 nf=44 ad=204.2 as=204.2 pd=1434 ps=1434 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMsource2a xmsource2_mid pi2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=4 nf=44 ad=25.52 as=25.52 pd=201.5 ps=201.5 ; 44 fingers of I2
+XMsource2b source2 pi2 xmsource2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=704 l=0.35 nf=44 ad=204.2 as=204.2 pd=1434 ps=1434 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMsource2_sw pq TRIM2 source2 VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; switch, 1 um a finger
 XMsink_cas pq vcn sinksum VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; cascode of every sink, so that pq can follow VDD
 XMPcn_a xmpcn_mid pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA for the cascode bias
@@ -117,4 +117,71 @@ XMtesta xmtest_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 
 XMtestb test po xmtest_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
 XMtest_swn test tsel_n IB_TEST VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on at TSEL=0, as for XMdet_swn
 XMtest_swp IB_TEST TSEL test VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as for XMdet_swp
+
+* mixer bias
+XMmixa xmmix_mid po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 ; 20 uA copy of the core, free of the code, 2 uA a finger of 4 um
+XMmixb mix po xmmix_mid VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=20 ad=92.8 as=92.8 pd=651.7 ps=651.7 ; top of the self-cascode, short and wide so that the bottom keeps about 0.4 V
+XMmix_sw IB_MIX run mix VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; open at PD=1, passes the mixer's diode near 0.7 V
+
+* power-down pin
+* PD's pull-down must not come from the core, which PD turns off, so it is a long stack at VDD.
+* The stack uses w=0.55 because w=0.42 at l=20 falls in a model bin that stops ss runs.
+XMpdpull1 PD VDD pdpull1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; ten in series stay under 1 uA at ff, 1.98 V, -40 C, as TSEL's
+XMpdpull2 pdpull1 VDD pdpull2 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull3 pdpull2 VDD pdpull3 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull4 pdpull3 VDD pdpull4 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull5 pdpull4 VDD pdpull5 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull6 pdpull5 VDD pdpull6 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull7 pdpull6 VDD pdpull7 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull8 pdpull7 VDD pdpull8 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull9 pdpull8 VDD pdpull9 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMpdpull10 pdpull9 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; stack unit
+XMrun_n run PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMrun_p run PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
+XMhold_n hold run VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMhold_p hold run VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
+
+* power-down switches
+* Standard Vt throughout, so that each leaks little into its node while PD=0.
+XMoff_pb pb run VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; core held off
+XMoff_i2 pi2 run VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; I2 and the DAC sources off
+XMoff_pq pq run VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; steered outputs off
+XMoff_po po run VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; floors, cascode, detector, test and mixer copies off
+XMoff_nb nb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; core held off
+XMoff_nc nc hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sinks, code pull-downs and po's reference off
+XMoff_vcn vcn hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascodes off
+XMoff_ds ds hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; XMfollow off whatever XMPb leaks
+XMoff_st st hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start-up injector off
+* An off output's leakage would come back through each mirror's ratio, so the diodes' gates are
+* pulled down as well.
+XMoff_lna IB_LNA hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; M1 and M1's gate to 0 V through Rb
+XMoff_buf IB_BUF hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer's sink off
+XMoff_cas IB_CAS hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; M2 off
+XMoff_mix IB_MIX hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mixer's mirror off
+
+* precharge one-shot
+* PRECHARGE is high after PD falls until late, charged through XRdelay, reaches the input
+* threshold of XMlate_n and XMlate_p (about 1.9 us at tt). XMreset empties the capacitors at PD=1,
+* so every release gives a whole pulse.
+XRdelay run late VSS sky130_fd_pr__res_high_po w=0.35 l=1040 ; about 1 Mohm, drawn as eight 130 um strips in series
+XCdelay1 VSS late sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in all, with XRdelay the pulse ends near 2 us; top plates on VSS
+XCdelay2 VSS late sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMreset late hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; empties the capacitors within 0.2 us
+XMlate_n late_n late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so the slow input draws little through both devices
+XMlate_p late_n late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong, so late_n falls only near 1 V
+XMnand_n1 pulse_n run nand_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMnand_n2 nand_mid late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMnand_p1 pulse_n run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMnand_p2 pulse_n late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMpre_n PRECHARGE pulse_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one small gate
+XMpre_p PRECHARGE pulse_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
+
+* po and pi2 start from VDD and would take about a microsecond to come down on their own 10 uA,
+* because the output mirrors and the DAC's sources hang on them. After PD falls they are joined to
+* pb, which the start-up pulls down at once. All three are 1 uA a finger diodes. I2 moves away
+* from the core current with temperature, and pq multiplies the difference, so the switches open
+* early and slowly, as late rises through their threshold, and leave the I2 loop a short way to go
+* before the precharge ends. They are on at PD=1, where all three sit at VDD.
+XMwake_po po late pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kohm against near 7 pF on po
+XMwake_i2 pi2 late pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMwake_po, for the DAC's sources
 .ends bukaro_ptat

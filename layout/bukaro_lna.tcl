@@ -234,6 +234,28 @@ stack [expr {$trunk_x - 0.5}] [expr {$casdiode_y - 0.4}] [expr {$trunk_x + 0.5}]
 rect m2 0.0 6.3 [expr {$iblna_x + 0.4}] 7.7
 stack [expr {$iblna_x - 0.4}] 6.3 [expr {$iblna_x + 0.4}] 7.7 2 3
 
+# XMprecharge between XRcas and XRb: IB_LNA down to the IB_LNA bus, RFIN across and up to the
+# RFIN bar in metal4, PRECHARGE out to the left edge in metal2
+set pre_x 23.5
+set pre_y 18.0
+place XMprecharge sky130_fd_pr__nfet_01v8 $pre_x $pre_y w 1 l 0.15 nf 1 topc 1 botc 0 guard 1 viagl 100 viagr 100
+set pre_drain [expr {$pre_x - 0.22}]
+set pre_source [expr {$pre_x + 0.22}]
+vwire m1 $pre_drain [expr {$pre_y - 1.76}] [expr {$pre_y - 0.555}] 0.23
+via1 $pre_drain [expr {$pre_y - 1.6}]
+vwire m2 $pre_drain 7.5 [expr {$pre_y - 1.6}] 0.26
+vwire m1 $pre_source [expr {$pre_y - 2.46}] [expr {$pre_y - 0.555}] 0.23
+via1 $pre_source [expr {$pre_y - 2.3}]
+set pre_stack 25.6
+hwire m2 [expr {$pre_y - 2.3}] $pre_source [expr {$pre_stack + 0.3}] 0.3
+stack [expr {$pre_stack - 0.3}] [expr {$pre_y - 2.6}] [expr {$pre_stack + 0.3}] [expr {$pre_y - 2.0}] 2 4
+rect m4 [expr {$pre_stack - 0.3}] [expr {$pre_y - 2.6}] [expr {$pre_stack + 0.3}] $rfin_bar_y1
+rect m4 [expr {$pre_stack - 0.3}] $rfin_bar_y0 27.7 $rfin_bar_y1
+set precharge_y [expr {$pre_y + 2.0}]
+vwire m1 $pre_x [expr {$pre_y + 0.5}] [expr {$precharge_y + 0.16}] 0.23
+via1 $pre_x $precharge_y
+hwire m2 $precharge_y 0.0 [expr {$pre_x + 0.16}] 0.3
+
 # ---------------------------------------------------------------- tank, cascode, bias and supply capacitors
 
 set array_x 76.0
@@ -324,6 +346,7 @@ pin VDD m5 141.0 243.4 144.0 245.6
 pin VSS m3 0.0 60.0 2.0 62.0
 pin IB_LNA m2 0.0 6.3 1.0 7.7
 pin IB_CAS m2 0.0 $ibcas_h0 1.0 $ibcas_h1
+pin PRECHARGE m2 0.0 [expr {$precharge_y - 0.15}] 1.0 [expr {$precharge_y + 0.15}]
 
 close_block bukaro_lna build/layout
 quit -noprompt

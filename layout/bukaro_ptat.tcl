@@ -350,8 +350,8 @@ set vss_x 5.5
 set x_rows 10.0
 set bus_x0 311.5
 set bus_pitch 0.8
-set bus_order {TRIM0 TRIM1 TRIM2 TSEL IB_LNA IB_BUF IB_CAS IB_DET IB_TEST pb nb nc pd pq po
-    vcn ds st pull sinksum sink sink0 sink1 sink2 source source0 source1 source2 no_cas
+set bus_order {TRIM0 TRIM1 TRIM2 TSEL IB_LNA IB_BUF IB_CAS IB_DET IB_TEST PD IB_MIX PRECHARGE pb nb nc pi2 pq
+    po vcn ds st hold pull sinksum sink sink0 sink1 sink2 source source0 source1 source2 no_cas
     trim0_n trim1_n trim2_n tsel_n det test VDD VSS g2 ns}
 set pitch 5.43
 set joins_gap 1.0
@@ -405,21 +405,21 @@ set rows(out_b) [cascode_group name out_b kind p rail VDD gate po bottom $pmos_b
 # XMPd and the DAC's sources share one unit finger and are spread through two rows.
 # 31 and 11 are odd, so one column carries an XMsource finger over a source0 finger.
 set source_owners {
-    XMPd {bottom XMPda top XMPdb out pd source VDD}
+    XMPd {bottom XMPda top XMPdb out pi2 source VDD}
     XMsource {bottom XMsourcea top XMsourceb out source source VDD}
     source0 {bottom XMsource0a top XMsource0b out source0 source VDD}
     source1 {bottom XMsource1a top XMsource1b out source1 source VDD}
     source2 {bottom XMsource2a top XMsource2b out source2 source VDD}
 }
 set source_mids {XMPd XMsource source0 source1 source2}
-set source_tracks {pd source source0 source1 source2}
+set source_tracks {pi2 source source0 source1 source2}
 set source_join [expr {$x_rows + 32 * $pitch + $joins_gap}]
-set rows(mirror_a) [cascode_group name sources_a kind p rail VDD gate pd bottom $pmos_bottom top $pmos_top \
+set rows(mirror_a) [cascode_group name sources_a kind p rail VDD gate pi2 bottom $pmos_bottom top $pmos_top \
     left $x_rows y $band_y(mirror_a) owners $source_owners mids $source_mids mid_slots 5 \
     tracks $source_tracks join_x $source_join \
     columns [concat {{dummy dummy}} [interleave {source2 11 XMsource 7 source1 6 XMPd 3 source0 2 {XMsource source0} 1}] {{dummy dummy}}] \
     gate_column 15 gate_lane [gate_lane mirror_a 0]]
-set rows(mirror_b) [cascode_group name sources_b kind p rail VDD gate pd bottom $pmos_bottom top $pmos_top \
+set rows(mirror_b) [cascode_group name sources_b kind p rail VDD gate pi2 bottom $pmos_bottom top $pmos_top \
     left [expr {$x_rows + $pitch}] y $band_y(mirror_b) owners $source_owners mids $source_mids mid_slots 5 \
     tracks $source_tracks join_x $source_join \
     columns [concat {{dummy dummy}} [interleave {source2 11 XMsource 8 source1 5 source0 3 XMPd 2}] {{dummy dummy}}] \
@@ -521,10 +521,10 @@ set ptat [cascode_group name ptat kind n rail VSS gate nb bottom {w 5 l 2} top {
 # and its gate rises to the upper lanes. The PTAT row's metal2 crosses over their bodies.
 set lower_y0 6.3
 set lower_lanes {VSS VDD pq source source0 source1 source2 sinksum sink sink0 sink1 sink2
-    pull st trim0_n trim1_n trim2_n tsel_n det IB_DET test IB_TEST vcn po no_cas ds pd g2 pb}
+    pull st trim0_n trim1_n trim2_n tsel_n det IB_DET test IB_TEST vcn po no_cas ds pi2 g2 pb}
 set device_bottom [expr {$lower_y0 + [llength $lower_lanes] * 0.5 + 0.6}]
 set upper_y0 [expr {$device_bottom + 46.2}]
-set upper_lanes {VSS VDD TRIM0 TRIM1 TRIM2 TSEL trim0_n trim1_n trim2_n tsel_n vcn g2 ds nb st}
+set upper_lanes {VSS VDD TRIM0 TRIM1 TRIM2 TSEL trim0_n trim1_n trim2_n tsel_n vcn g2 ds nb st hold}
 
 # pMOS: DAC source switches, start-up pull-up, inverters, test-bus switches
 set x [expr {[dict get $ptat right] + 6.0}]
@@ -535,8 +535,8 @@ foreach {name w gate source} {
 } {
     set x [expr {[single $name sky130_fd_pr__pfet_01v8_lvt [expr {$x + 0.9}] $device_bottom $w 0.35 1 [list pq $source] $gate] + 0.6}]
 }
-set x [expr {[single XMstartup_pull1 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 5.9}] $device_bottom 0.42 10 1 {VDD pull} VSS] + 0.6}]
-set x [expr {[single XMstartup_pull2 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 5.9}] $device_bottom 0.42 10 1 {pull st} VSS] + 0.6}]
+set x [expr {[single XMstartup_pull1 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 5.9}] $device_bottom 0.42 10 1 {VDD pull} hold] + 0.6}]
+set x [expr {[single XMstartup_pull2 sky130_fd_pr__pfet_01v8_lvt [expr {$x + 5.9}] $device_bottom 0.42 10 1 {pull st} hold] + 0.6}]
 foreach {name output input} {XMinvp0 trim0_n TRIM0 XMinvp1 trim1_n TRIM1 XMinvp2 trim2_n TRIM2 XMinvp_tsel tsel_n TSEL} {
     set x [expr {[single $name sky130_fd_pr__pfet_01v8 [expr {$x + 0.8}] $device_bottom 0.84 0.15 1 [list VDD $output] $input] + 0.6}]
 }
@@ -557,7 +557,7 @@ set x [expr {[single XMsink_cas sky130_fd_pr__nfet_01v8 [expr {$x + 2.2}] $devic
 set x [expr {[single XMNcn sky130_fd_pr__nfet_01v8 [expr {$x + 4.8}] $device_bottom 0.42 8 1 {VSS vcn} vcn] + 0.6}]
 set x [expr {[single XMNo_cas sky130_fd_pr__nfet_01v8 [expr {$x + 1.0}] $device_bottom 10 0.5 1 {no_cas po} vcn] + 0.6}]
 set x [expr {[single XMsense sky130_fd_pr__nfet_01v8 [expr {$x + 2.2}] $device_bottom 10 0.5 4 {VSS ds VSS ds VSS} g2] + 0.6}]
-set x [expr {[single XMfollow sky130_fd_pr__nfet_01v8 [expr {$x + 1.4}] $device_bottom 10 0.5 2 {g2 pd g2} ds] + 0.6}]
+set x [expr {[single XMfollow sky130_fd_pr__nfet_01v8 [expr {$x + 1.4}] $device_bottom 10 0.5 2 {g2 pi2 g2} ds] + 0.6}]
 set x [expr {[single XMstartup_sense sky130_fd_pr__nfet_01v8 [expr {$x + 5.2}] $device_bottom 5 2 4 {VSS st VSS st VSS} nb] + 0.6}]
 set x [expr {[single XMstartup_inject sky130_fd_pr__nfet_01v8 [expr {$x + 1.3}] $device_bottom 1 1 1 {VSS pb} st] + 0.6}]
 foreach {name output input} {XMinvn0 trim0_n TRIM0 XMinvn1 trim1_n TRIM1 XMinvn2 trim2_n TRIM2 XMinvn_tsel tsel_n TSEL} {
@@ -600,7 +600,191 @@ foreach {name x l net} [list XR2 $xr2_x 197 g2 XR1 $xr1_x 35.12 ns] {
         via3 $stack_x 2.4
     }
 }
-set east_edge [expr {$xr1_x + 4.5}]
+
+# ---------------------------------------------------------------- power-down and precharge, east of XR1
+
+# A row of single devices as above, with its own lanes between the first row's lanes and XR1's
+# bus stub. Nets with both a gate and a strip on the row are joined by metal3 risers at its east end.
+set east_left [expr {$xr1_x + 6.5}]
+set lower_y0 28.0
+set lower_lanes {VSS VDD pb pi2 pq po nb nc vcn ds st IB_LNA IB_BUF IB_CAS IB_MIX mix xmmix_mid
+    run hold late late_n pulse_n nand_mid PRECHARGE PD}
+set device_bottom [expr {$lower_y0 + [llength $lower_lanes] * 0.5 + 0.6}]
+set upper_y0 [expr {$device_bottom + 18.5}]
+set upper_lanes {PD run hold late late_n pulse_n po}
+array unset lower_used
+array unset upper_used
+
+proc east_device {name device w l nf strips gate} {
+    global x device_bottom
+    set half [expr {$nf / 2.0 * ($l + 0.29) + 0.57}]
+    set x [expr {[single $name $device [expr {$x + $half + 0.23}] $device_bottom $w $l $nf $strips $gate] + 0.6}]
+}
+
+# pMOS: power-down pull-ups, wake switches, gates' pMOS halves, mixer copy
+set x [expr {$east_left + 1.5}]
+set pmos_left $east_left
+foreach {name node} {XMoff_pb pb XMoff_i2 pi2 XMoff_pq pq XMoff_po po} {
+    east_device $name sky130_fd_pr__pfet_01v8 0.84 0.15 1 [list VDD $node] run
+}
+east_device XMwake_po sky130_fd_pr__pfet_01v8 2 0.15 1 {po pb} late
+east_device XMwake_i2 sky130_fd_pr__pfet_01v8 2 0.15 1 {pi2 pb} late
+east_device XMrun_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD run} PD
+east_device XMhold_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD hold} run
+east_device XMlate_p sky130_fd_pr__pfet_01v8 2 1 1 {VDD late_n} late
+east_device XMnand_p1 sky130_fd_pr__pfet_01v8 0.42 0.15 1 {VDD pulse_n} run
+east_device XMnand_p2 sky130_fd_pr__pfet_01v8 0.42 0.15 1 {VDD pulse_n} late_n
+east_device XMpre_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD PRECHARGE} pulse_n
+east_device XMmixa sky130_fd_pr__pfet_01v8_lvt 4 4 10 {VDD xmmix_mid VDD xmmix_mid VDD xmmix_mid VDD xmmix_mid VDD xmmix_mid VDD} po
+set mixb_strips {}
+for {set index 0} {$index <= 20} {incr index} {
+    lappend mixb_strips [expr {$index % 2 ? "mix" : "xmmix_mid"}]
+}
+east_device XMmixb sky130_fd_pr__pfet_01v8_lvt 16 0.35 20 $mixb_strips po
+set pmos_right [expr {$x + 0.9}]
+rect nwell $pmos_left [expr {$device_bottom - 0.3}] $pmos_right [expr {$device_bottom + 18.0}]
+
+# nMOS: power-down pull-downs, gates' nMOS halves, mixer switch
+set x [expr {$pmos_right + 3.0}]
+foreach {name node} {XMoff_nb nb XMoff_nc nc XMoff_vcn vcn XMoff_ds ds XMoff_st st XMoff_lna IB_LNA
+        XMoff_buf IB_BUF XMoff_cas IB_CAS XMoff_mix IB_MIX XMreset late} {
+    east_device $name sky130_fd_pr__nfet_01v8 0.42 0.15 1 [list VSS $node] hold
+}
+east_device XMrun_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS run} PD
+east_device XMhold_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS hold} run
+east_device XMlate_n sky130_fd_pr__nfet_01v8 0.42 1 1 {VSS late_n} late
+east_device XMnand_n1 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {pulse_n nand_mid} run
+east_device XMnand_n2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {nand_mid VSS} late_n
+east_device XMpre_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS PRECHARGE} pulse_n
+east_device XMmix_sw sky130_fd_pr__nfet_01v8 4 0.15 1 {mix IB_MIX} run
+
+# risers joining the gate lanes to the strip lanes
+set riser_x [expr {$x + 1.0}]
+foreach net $upper_lanes {
+    via2 $riser_x [lane_y upper $net]
+    via2 $riser_x [lane_y lower $net]
+    vwire m3 $riser_x [lane_y lower $net] [lane_y upper $net] 0.3
+    lappend upper_used($net) $riser_x
+    lappend lower_used($net) $riser_x
+    set riser_x [expr {$riser_x + 0.8}]
+}
+set east_row_right [expr {$riser_x + 0.5}]
+
+# PD pull-down under the row: ten devices stacked with shared guard ring sides, in series
+# snaking right and left, PD at the left end of the lowest, VSS at the left end of the highest.
+set stack_x [expr {$east_left + 13.0}]
+set stack_pitch 2.12
+for {set stage 1} {$stage <= 10} {incr stage} {
+    set stack_y($stage) [expr {5.6 + ($stage - 1) * $stack_pitch}]
+    place XMpdpull$stage sky130_fd_pr__nfet_01v8 $stack_x $stack_y($stage) w 0.55 l 20 nf 1 guard 1 viagl 100
+}
+set stack_strip 10.145
+for {set stage 1} {$stage < 10} {incr stage} {
+    set column [expr {$stack_x + ($stage % 2 ? 1 : -1) * $stack_strip}]
+    set next [expr {$stage + 1}]
+    via1 $column $stack_y($stage)
+    via1 $column $stack_y($next)
+    vwire m2 $column $stack_y($stage) $stack_y($next) 0.32
+}
+rect m1 [expr {$stack_x - 10.83}] [expr {$stack_y(10) - 0.15}] [expr {$stack_x - 10.03}] [expr {$stack_y(10) + 0.15}]
+set stack_ring [expr {$stack_x - 10.715}]
+vwire m1 $stack_ring 2.0 [expr {$stack_y(10) + 1.145}] 0.23
+via12 $stack_ring 2.4
+via3 $stack_ring 2.4
+
+# PD out to the left and up to its lane
+set pd_riser [expr {$stack_x - 11.6}]
+via1 [expr {$stack_x - $stack_strip}] $stack_y(1)
+hwire m2 $stack_y(1) [expr {$pd_riser - 0.15}] [expr {$stack_x - $stack_strip}] 0.32
+via2 $pd_riser $stack_y(1)
+vwire m3 $pd_riser $stack_y(1) [lane_y lower PD] 0.3
+via2 $pd_riser [lane_y lower PD]
+lappend lower_used(PD) $pd_riser
+
+# gates up to the VDD lane
+for {set stage 1} {$stage <= 10} {incr stage} {
+    via1 $stack_x [expr {$stack_y($stage) - 0.55}] h
+    via1 $stack_x [expr {$stack_y($stage) + 0.55}] h
+}
+# The riser lands on the lane west of the row, clear of the row's own vias.
+set gate_top [expr {$stack_y(10) + 1.6}]
+set gate_riser [expr {$east_left + 0.6}]
+vwire m2 $stack_x [expr {$stack_y(1) - 0.7}] $gate_top 0.32
+hwire m2 $gate_top $gate_riser $stack_x 0.32
+via2 $gate_riser $gate_top
+vwire m3 $gate_riser $gate_top [lane_y lower VDD] 0.3
+via2 $gate_riser [lane_y lower VDD]
+lappend lower_used(VDD) $gate_riser
+
+# delay resistor above the row: eight 130 um strips in series between two dummies, both ends
+# at the bottom (run at strip 1, late at strip 8)
+set delay_length 130.0
+set delay_x [expr {$east_left + 6.0}]
+set delay_y [expr {[lane_y upper po] + 4.5 + $delay_length / 2.0 + 2.6}]
+place XRdelay sky130_fd_pr__res_high_po_0p35 $delay_x $delay_y l $delay_length nx 10 \
+    guard 1 viagt 100 viagb 100
+for {set index 0} {$index < 10} {incr index} {
+    set dx($index) [expr {$delay_x + ($index - 4.5) * 0.83}]
+}
+set delay_top [expr {$delay_y + $delay_length / 2.0 + 1.0}]
+set delay_bottom [expr {$delay_y - $delay_length / 2.0 - 1.0}]
+proc join_pads {x0 x1 y} {
+    rect m1 [expr {$x0 - 0.125}] [expr {$y - 0.3}] [expr {$x1 + 0.125}] [expr {$y + 0.3}]
+}
+proc pad_to_ring {x y direction length} {
+    rect m1 [expr {$x - 0.125}] $y [expr {$x + 0.125}] [expr {$y + $direction * $length}]
+}
+for {set index 1} {$index < 8} {incr index} {
+    join_pads $dx($index) $dx([expr {$index + 1}]) [expr {$index % 2 ? $delay_top : $delay_bottom}]
+}
+foreach index {0 9} {
+    pad_to_ring $dx($index) $delay_top 1 1.7
+    pad_to_ring $dx($index) $delay_bottom -1 1.7
+}
+foreach {index net} {1 run 8 late} {
+    via12 $dx($index) $delay_bottom
+    vwire m3 $dx($index) [lane_y lower $net] $delay_bottom 0.4
+    via2 $dx($index) [lane_y lower $net]
+    lappend lower_used($net) $dx($index)
+}
+# ring to VSS through the bottom edge, down a metal3 line to the VSS lane
+set delay_ring_y [expr {$delay_y - $delay_length / 2.0 - 2.6}]
+set delay_tie $delay_x
+via12 $delay_tie [expr {$delay_ring_y + 0.0}]
+vwire m3 $delay_tie [lane_y lower VSS] $delay_ring_y 0.4
+via2 $delay_tie [lane_y lower VSS]
+lappend lower_used(VSS) $delay_tie
+
+# delay capacitor: two 30 um MIM units, top plates to the VSS rail in metal4, bottom plates
+# (late) down a metal3 strap to their lane
+set cap_x [expr {$delay_x + 45.0}]
+set cap_y [expr {$delay_y - $delay_length / 2.0 + 16.0}]
+place XCdelay sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 30 l 30 nx 2
+rect m3 [expr {$cap_x - 1.0}] [expr {$cap_y - 15.0}] [expr {$cap_x + 1.0}] [expr {$cap_y + 15.0}]
+foreach unit {0 1} {
+    set plate [expr {$cap_x + ($unit - 0.5) * 33.06 - 0.73}]
+    rect m4 [expr {$plate - 2.0}] 0.6 [expr {$plate + 2.0}] [expr {$cap_y - 14.5}]
+}
+set cap_strap [expr {$cap_x + 33.06 / 2.0 + 10.0}]
+vwire m3 $cap_strap [lane_y lower late] [expr {$cap_y - 15.0}] 1.0
+via2 $cap_strap [lane_y lower late]
+lappend lower_used(late) $cap_strap
+
+# lanes: bus nets out to their line, the others across their users
+set east_bus {VSS VDD pb pi2 pq po nb nc vcn ds st IB_LNA IB_BUF IB_CAS IB_MIX hold PRECHARGE PD}
+foreach field {lower upper} {
+    foreach net [set ${field}_lanes] {
+        if {![info exists ${field}_used($net)]} {continue}
+        set xs [lsort -real [set ${field}_used($net)]]
+        set y [lane_y $field $net]
+        if {$field eq "lower" && $net in $east_bus} {
+            bus_tap $net [expr {[lindex $xs end] + 0.16}] $y
+        } else {
+            hwire m2 $y [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+        }
+    }
+}
+set east_edge [expr {max($east_row_right, $cap_x + 33.06 + 2.0) + 1.0}]
 
 # ---------------------------------------------------------------- supply rails
 
@@ -662,7 +846,7 @@ foreach {upper lower} {out_a out_b mirror_a mirror_b sink_a sink_b} {
 
 # ---------------------------------------------------------------- bus and labels
 
-set pins {TRIM0 TRIM1 TRIM2 TSEL IB_LNA IB_BUF IB_CAS IB_DET IB_TEST}
+set pins {TRIM0 TRIM1 TRIM2 TSEL IB_LNA IB_BUF IB_CAS IB_DET IB_TEST PD IB_MIX PRECHARGE}
 foreach net [array names bus_low] {
     set high $bus_high($net)
     if {$net in $pins} {set high $north_edge}

@@ -2,12 +2,13 @@
 .include ../../blocks/bukaro_ptat.spice
 
 Vsup vdd 0 {vdd}
-Xptat vdd 0 0 0 0 0 lna buf det test cas bukaro_ptat
+Xptat vdd 0 0 0 0 0 lna buf det test cas 0 mix pre bukaro_ptat
 Vlna lna 0 0.75
 Vbuf buf 0 0.75
 Vdet det 0 0.9
 Vtest test 0 0.9
 Vcas cas 0 1.1
+Vmix mix 0 0.7
 
 * steps of about 2 % of each loop's current, one at 1 us and one at 6 us
 Icore 0 xptat.nb pulse(0 0.2u 1u 1n 1n 20u 40u)
@@ -19,7 +20,7 @@ tran 2n 11u 0 2n
 
 * core loop, seen at nb; I2 loop, seen at the I2 diode pd
 let core_y = v(xptat.nb)
-let i2_y = v(xptat.pd)
+let i2_y = v(xptat.pi2)
 meas tran core_before find core_y at=0.99u
 meas tran core_after find core_y at=5.9u
 meas tran core_max max core_y from=1u to=5.9u

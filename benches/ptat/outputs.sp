@@ -10,7 +10,7 @@ Btrim2 trim2 0 v=v(bit2)*v(vdd)
 Btrim1 trim1 0 v=v(bit1)*v(vdd)
 Btrim0 trim0 0 v=v(bit0)*v(vdd)
 Btsel tsel 0 v=v(sel)*v(vdd)
-Xptat vdd 0 trim2 trim1 trim0 tsel lna buf det test cas bukaro_ptat
+Xptat vdd 0 trim2 trim1 trim0 tsel lna buf det test cas 0 mix pre bukaro_ptat
 
 * pins held where the LNA, buffer, detector and tester put them
 Vlna lna 0 0.75
@@ -18,6 +18,7 @@ Vbuf buf 0 0.75
 Vdet det 0 0.9
 Vtest test 0 0.9
 Vcas cas 0 1.1
+Vmix mix 0 0.7
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ Vbit0 bit0 0 {code0}
 Btrim2 trim2 0 v=v(bit2)*v(vdd)
 Btrim1 trim1 0 v=v(bit1)*v(vdd)
 Btrim0 trim0 0 v=v(bit0)*v(vdd)
-Xptat vdd 0 trim2 trim1 trim0 0 lna buf det test cas bukaro_ptat
+Xptat vdd 0 trim2 trim1 trim0 0 lna buf det test cas 0 mix pre bukaro_ptat
 
 * loads: diodes with the decoupling that the LNA and buffer put on their pins
 Vmeas_lna lna lna_load 0
@@ -23,6 +23,7 @@ Vmeas_cas cas cas_load 0
 XMcas_load cas_low cas_low 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcas_load cas_load cas_low 0 sky130_fd_pr__res_high_po w=0.35 l=33
 Ccas_load cas_load 0 5p
+XMmix_load mix mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtest test 0 0.9
 
 .control

@@ -8,12 +8,13 @@ Vbit0 bit0 0 0
 Btrim2 trim2 0 v=v(bit2)*v(vdd)
 Btrim1 trim1 0 v=v(bit1)*v(vdd)
 Btrim0 trim0 0 v=v(bit0)*v(vdd)
-Xptat vdd 0 trim2 trim1 trim0 0 lna buf det test cas bukaro_ptat
+Xptat vdd 0 trim2 trim1 trim0 0 lna buf det test cas 0 mix pre bukaro_ptat
 Vlna lna 0 0.75
 Vbuf buf 0 0.75
 Vdet det 0 0.9
 Vtest test 0 0.9
 Vcas cas 0 1.1
+Vmix mix 0 0.7
 
 * The core current is V(ns)/R1 and I2 is V(g2)/R2. Replicas of XR1 and XR2 held at those
 * voltages read them, because a drawn block's devices are renumbered and cannot be probed.
