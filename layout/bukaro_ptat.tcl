@@ -627,8 +627,8 @@ set pmos_left $east_left
 foreach {name node} {XMoff_pb pb XMoff_i2 pi2 XMoff_pq pq XMoff_po po} {
     east_device $name sky130_fd_pr__pfet_01v8 0.84 0.15 1 [list VDD $node] run
 }
-east_device XMwake_po sky130_fd_pr__pfet_01v8 2 0.15 1 {po pb} late
-east_device XMwake_i2 sky130_fd_pr__pfet_01v8 2 0.15 1 {pi2 pb} late
+east_device XMwake_po sky130_fd_pr__pfet_01v8 2 0.15 1 {po pb} pulse_n
+east_device XMwake_i2 sky130_fd_pr__pfet_01v8 2 0.15 1 {pi2 pb} pulse_n
 east_device XMrun_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD run} PD
 east_device XMhold_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD hold} run
 east_device XMlate_p sky130_fd_pr__pfet_01v8 2 1 1 {VDD late_n} late
@@ -755,7 +755,7 @@ vwire m3 $delay_tie [lane_y lower VSS] $delay_ring_y 0.4
 via2 $delay_tie [lane_y lower VSS]
 lappend lower_used(VSS) $delay_tie
 
-# delay capacitor: two 30 um MIM units, top plates to the VSS rail in metal4, bottom plates
+# delay capacitor: two 30 um MIM units, top plates up to the VDD rail in metal4, bottom plates
 # (late) down a metal3 strap to their lane
 set cap_x [expr {$delay_x + 45.0}]
 set cap_y [expr {$delay_y - $delay_length / 2.0 + 16.0}]
@@ -763,7 +763,7 @@ place XCdelay sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 30 l 30 nx 2
 rect m3 [expr {$cap_x - 1.0}] [expr {$cap_y - 15.0}] [expr {$cap_x + 1.0}] [expr {$cap_y + 15.0}]
 foreach unit {0 1} {
     set plate [expr {$cap_x + ($unit - 0.5) * 33.06 - 0.73}]
-    rect m4 [expr {$plate - 2.0}] 0.6 [expr {$plate + 2.0}] [expr {$cap_y - 14.5}]
+    rect m4 [expr {$plate - 2.0}] [expr {$cap_y + 14.5}] [expr {$plate + 2.0}] [expr {[dict get $rows(out_a) rail_y] + 1.0}]
 }
 set cap_strap [expr {$cap_x + 33.06 / 2.0 + 10.0}]
 vwire m3 $cap_strap [lane_y lower late] [expr {$cap_y - 15.0}] 1.0
