@@ -161,15 +161,14 @@ XMoff_mix IB_MIX hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 
 * precharge one-shot
 * PRECHARGE is high after PD falls until late, charged through XRdelay, reaches the input
-* threshold of XMlate_n and XMlate_p (about 1.9 us at tt). XMreset charges the capacitors to the
-* supply at PD=1, so every release gives a whole pulse. Their top plates are on VDD, so with PD low
-* late follows the supply up and no pulse fires at power-up, where the start-up relies on Rb.
+* threshold of XMlate_n and XMlate_p, near 1.1 V. XMreset charges XCdelay to the supply at PD=1,
+* so every release gives a whole pulse. Its top plate is on VDD, so with PD low late follows the
+* supply up and no pulse fires at power-up, where the start-up relies on Rb.
 XRdelay run late VSS sky130_fd_pr__res_high_po w=0.35 l=1040 ; about 1 Mohm, drawn as eight 130 um strips in series
-XCdelay1 VDD late sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in all, with XRdelay the pulse ends near 2 us at tt
-XCdelay2 VDD late sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdelay VDD late sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, the largest unit, with XRdelay a time constant near 2 us
 XMreset late hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls late to VSS within 0.2 us
-XMlate_n late_n late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so the slow input draws little through both devices
-XMlate_p late_n late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong, so late_n falls only near 1 V
+XMlate_n late_n late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, so late_n falls only near 1.1 V and the slow input draws little
+XMlate_p late_n late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong
 XMnand_n1 pulse_n run nand_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMnand_n2 nand_mid late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMnand_p1 pulse_n run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
@@ -179,10 +178,14 @@ XMpre_p PRECHARGE pulse_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=
 
 * po and pi2 start from VDD and would take about a microsecond to come down on their own 10 uA,
 * because the output mirrors and the DAC's sources hang on them. After PD falls they are joined to
-* pb, which the start-up pulls down at once. All three are 1 uA a finger diodes. I2 moves away
-* from the core current with temperature, and pq multiplies the difference, so the switches open
-* early and slowly, as late rises through their threshold, and leave the I2 loop a short way to go
-* before the precharge ends. They are on at PD=1, where all three sit at VDD.
-XMwake_po po pulse_n pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kohm against near 7 pF on po
-XMwake_i2 pi2 pulse_n pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMwake_po, for the DAC's sources
+* pb, which the start-up pulls down at once. All three are 1 uA a finger diodes, but pq multiplies
+* any difference between them, so the switches open at early, when late passes about 0.6 V, well
+* before the precharge ends. The loops then settle, and IB_LNA with RFIN, while the switch to RFIN
+* is still closed.
+XMwake_po po early pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kohm against near 7 pF on po
+XMwake_i2 pi2 early pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMwake_po, for the DAC's sources
+XMearly_n early_n late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong, so early_n falls with late near 0.45 V
+XMearly_p early_n late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, little current while late crosses
+XMearly2_n early early_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XMearly2_p early early_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
 .ends bukaro_ptat

@@ -608,10 +608,10 @@ foreach {name x l net} [list XR2 $xr2_x 197 g2 XR1 $xr1_x 35.12 ns] {
 set east_left [expr {$xr1_x + 6.5}]
 set lower_y0 28.0
 set lower_lanes {VSS VDD pb pi2 pq po nb nc vcn ds st IB_LNA IB_BUF IB_CAS IB_MIX mix xmmix_mid
-    run hold late late_n pulse_n nand_mid PRECHARGE PD}
+    run hold late late_n pulse_n nand_mid PRECHARGE PD early_n early}
 set device_bottom [expr {$lower_y0 + [llength $lower_lanes] * 0.5 + 0.6}]
 set upper_y0 [expr {$device_bottom + 18.5}]
-set upper_lanes {PD run hold late late_n pulse_n po}
+set upper_lanes {PD run hold late late_n pulse_n po early_n early}
 array unset lower_used
 array unset upper_used
 
@@ -627,14 +627,16 @@ set pmos_left $east_left
 foreach {name node} {XMoff_pb pb XMoff_i2 pi2 XMoff_pq pq XMoff_po po} {
     east_device $name sky130_fd_pr__pfet_01v8 0.84 0.15 1 [list VDD $node] run
 }
-east_device XMwake_po sky130_fd_pr__pfet_01v8 2 0.15 1 {po pb} pulse_n
-east_device XMwake_i2 sky130_fd_pr__pfet_01v8 2 0.15 1 {pi2 pb} pulse_n
+east_device XMwake_po sky130_fd_pr__pfet_01v8 2 0.15 1 {po pb} early
+east_device XMwake_i2 sky130_fd_pr__pfet_01v8 2 0.15 1 {pi2 pb} early
 east_device XMrun_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD run} PD
 east_device XMhold_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD hold} run
-east_device XMlate_p sky130_fd_pr__pfet_01v8 2 1 1 {VDD late_n} late
+east_device XMlate_p sky130_fd_pr__pfet_01v8 2 0.15 1 {VDD late_n} late
 east_device XMnand_p1 sky130_fd_pr__pfet_01v8 0.42 0.15 1 {VDD pulse_n} run
 east_device XMnand_p2 sky130_fd_pr__pfet_01v8 0.42 0.15 1 {VDD pulse_n} late_n
 east_device XMpre_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD PRECHARGE} pulse_n
+east_device XMearly_p sky130_fd_pr__pfet_01v8 0.42 1 1 {VDD early_n} late
+east_device XMearly2_p sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDD early} early_n
 east_device XMmixa sky130_fd_pr__pfet_01v8_lvt 4 4 10 {VDD xmmix_mid VDD xmmix_mid VDD xmmix_mid VDD xmmix_mid VDD xmmix_mid VDD} po
 set mixb_strips {}
 for {set index 0} {$index <= 20} {incr index} {
@@ -652,10 +654,12 @@ foreach {name node} {XMoff_nb nb XMoff_nc nc XMoff_vcn vcn XMoff_ds ds XMoff_st 
 }
 east_device XMrun_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS run} PD
 east_device XMhold_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS hold} run
-east_device XMlate_n sky130_fd_pr__nfet_01v8 0.42 1 1 {VSS late_n} late
+east_device XMlate_n sky130_fd_pr__nfet_01v8 0.42 2 1 {VSS late_n} late
 east_device XMnand_n1 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {pulse_n nand_mid} run
 east_device XMnand_n2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {nand_mid VSS} late_n
 east_device XMpre_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS PRECHARGE} pulse_n
+east_device XMearly_n sky130_fd_pr__nfet_01v8 2 0.15 1 {VSS early_n} late
+east_device XMearly2_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS early} early_n
 east_device XMmix_sw sky130_fd_pr__nfet_01v8 4 0.15 1 {mix IB_MIX} run
 
 # risers joining the gate lanes to the strip lanes
@@ -755,17 +759,16 @@ vwire m3 $delay_tie [lane_y lower VSS] $delay_ring_y 0.4
 via2 $delay_tie [lane_y lower VSS]
 lappend lower_used(VSS) $delay_tie
 
-# delay capacitor: two 30 um MIM units, top plates up to the VDD rail in metal4, bottom plates
-# (late) down a metal3 strap to their lane
+# delay capacitor: one 30 um MIM unit, top plate up to the VDD rail in metal4, bottom plate
+# (late) down a metal3 strap to its lane
 set cap_x [expr {$delay_x + 45.0}]
 set cap_y [expr {$delay_y - $delay_length / 2.0 + 16.0}]
-place XCdelay sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 30 l 30 nx 2
-rect m3 [expr {$cap_x - 1.0}] [expr {$cap_y - 15.0}] [expr {$cap_x + 1.0}] [expr {$cap_y + 15.0}]
-foreach unit {0 1} {
-    set plate [expr {$cap_x + ($unit - 0.5) * 33.06 - 0.73}]
+place XCdelay sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 30 l 30
+foreach unit {0} {
+    set plate [expr {$cap_x - 0.73}]
     rect m4 [expr {$plate - 2.0}] [expr {$cap_y + 14.5}] [expr {$plate + 2.0}] [expr {[dict get $rows(out_a) rail_y] + 1.0}]
 }
-set cap_strap [expr {$cap_x + 33.06 / 2.0 + 10.0}]
+set cap_strap [expr {$cap_x + 10.0}]
 vwire m3 $cap_strap [lane_y lower late] [expr {$cap_y - 15.0}] 1.0
 via2 $cap_strap [lane_y lower late]
 lappend lower_used(late) $cap_strap
@@ -784,7 +787,7 @@ foreach field {lower upper} {
         }
     }
 }
-set east_edge [expr {max($east_row_right, $cap_x + 33.06 + 2.0) + 1.0}]
+set east_edge [expr {max($east_row_right, $cap_x + 18.0) + 1.0}]
 
 # ---------------------------------------------------------------- supply rails
 
