@@ -21,7 +21,7 @@ XRb IB_LNA RFIN VSS sky130_fd_pr__res_high_po w=0.69 l=4 ; 2.4 kohm, 12 % of the
 * precharge of the input DC block after a power-down
 * The mirror's 100 uA charges the board's DC block through XMprecharge in well under a microsecond,
 * where Rb alone would take about 2.3 us. The switch is small, since its capacitance adds to RFIN.
-XMprecharge IB_LNA PRECHARGE RFIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; near 1 kohm on, a few fF on RFIN
+XMprecharge IB_LNA PRECHARGE RFIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; still near 2 kohm with RFIN at 0.86 V at ss_cold, about 10 fF on RFIN
 
 * cascode gate stack
 * The stack sits one M1-density Vgs plus 10 uA times XRcas up, so M1's Vds holds near 0.3 V over the supply.

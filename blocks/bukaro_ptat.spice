@@ -161,13 +161,13 @@ XMoff_mix IB_MIX hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 
 * precharge one-shot
 * PRECHARGE is high after PD falls until late, charged through XRdelay, reaches the input
-* threshold of XMlate_n and XMlate_p, near 1.1 V. XMreset charges XCdelay to the supply at PD=1,
+* threshold of XMlate_n and XMlate_p, a little below VDD less a pMOS threshold. XMreset charges XCdelay to the supply at PD=1,
 * so every release gives a whole pulse. Its top plate is on VDD, so with PD low late follows the
 * supply up and no pulse fires at power-up, where the start-up relies on Rb.
 XRdelay run late VSS sky130_fd_pr__res_high_po w=0.35 l=1040 ; about 1 Mohm, drawn as eight 130 um strips in series
 XCdelay VDD late sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, the largest unit, with XRdelay a time constant near 2 us
 XMreset late hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls late to VSS within 0.2 us
-XMlate_n late_n late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, so late_n falls only near 1.1 V and the slow input draws little
+XMlate_n late_n late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, so late_n falls only as late nears VDD less a pMOS threshold
 XMlate_p late_n late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong
 XMnand_n1 pulse_n run nand_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMnand_n2 nand_mid late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static

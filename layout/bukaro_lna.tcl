@@ -236,23 +236,28 @@ stack [expr {$iblna_x - 0.4}] 6.3 [expr {$iblna_x + 0.4}] 7.7 2 3
 
 # XMprecharge between XRcas and XRb: IB_LNA down to the IB_LNA bus, RFIN across and up to the
 # RFIN bar in metal4, PRECHARGE out to the left edge in metal2
+# The generator puts the diffusion from -w/2 - 0.155 to w/2 - 0.155 about the origin, the gate
+# contact 0.12 above it and the ring ends 0.63 beyond it.
 set pre_x 23.5
 set pre_y 18.0
-place XMprecharge sky130_fd_pr__nfet_01v8 $pre_x $pre_y w 1 l 0.15 nf 1 topc 1 botc 0 guard 1 viagl 100 viagr 100
+set pre_w 4.0
+place XMprecharge sky130_fd_pr__nfet_01v8 $pre_x $pre_y w $pre_w l 0.15 nf 1 topc 1 botc 0 guard 1 viagl 100 viagr 100
+set pre_low [expr {$pre_y - $pre_w / 2.0 - 0.155}]
+set pre_ring [expr {$pre_y - $pre_w / 2.0 - 0.63}]
 set pre_drain [expr {$pre_x - 0.22}]
 set pre_source [expr {$pre_x + 0.22}]
-vwire m1 $pre_drain [expr {$pre_y - 1.76}] [expr {$pre_y - 0.555}] 0.23
-via1 $pre_drain [expr {$pre_y - 1.6}]
-vwire m2 $pre_drain 7.5 [expr {$pre_y - 1.6}] 0.26
-vwire m1 $pre_source [expr {$pre_y - 2.46}] [expr {$pre_y - 0.555}] 0.23
-via1 $pre_source [expr {$pre_y - 2.3}]
+vwire m1 $pre_drain [expr {$pre_ring - 0.76}] [expr {$pre_low + 0.1}] 0.23
+via1 $pre_drain [expr {$pre_ring - 0.6}]
+vwire m2 $pre_drain 7.5 [expr {$pre_ring - 0.6}] 0.26
+vwire m1 $pre_source [expr {$pre_ring - 1.46}] [expr {$pre_low + 0.1}] 0.23
+via1 $pre_source [expr {$pre_ring - 1.3}]
 set pre_stack 25.6
-hwire m2 [expr {$pre_y - 2.3}] $pre_source [expr {$pre_stack + 0.3}] 0.3
-stack [expr {$pre_stack - 0.3}] [expr {$pre_y - 2.6}] [expr {$pre_stack + 0.3}] [expr {$pre_y - 2.0}] 2 4
-rect m4 [expr {$pre_stack - 0.3}] [expr {$pre_y - 2.6}] [expr {$pre_stack + 0.3}] $rfin_bar_y1
+hwire m2 [expr {$pre_ring - 1.3}] $pre_source [expr {$pre_stack + 0.3}] 0.3
+stack [expr {$pre_stack - 0.3}] [expr {$pre_ring - 1.6}] [expr {$pre_stack + 0.3}] [expr {$pre_ring - 1.0}] 2 4
+rect m4 [expr {$pre_stack - 0.3}] [expr {$pre_ring - 1.6}] [expr {$pre_stack + 0.3}] $rfin_bar_y1
 rect m4 [expr {$pre_stack - 0.3}] $rfin_bar_y0 27.7 $rfin_bar_y1
-set precharge_y [expr {$pre_y + 2.0}]
-vwire m1 $pre_x [expr {$pre_y + 0.5}] [expr {$precharge_y + 0.16}] 0.23
+set precharge_y [expr {$pre_y + $pre_w / 2.0 + 1.5}]
+vwire m1 $pre_x [expr {$pre_y + $pre_w / 2.0}] [expr {$precharge_y + 0.16}] 0.23
 via1 $pre_x $precharge_y
 hwire m2 $precharge_y 0.0 [expr {$pre_x + 0.16}] 0.3
 

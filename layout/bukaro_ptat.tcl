@@ -654,7 +654,7 @@ foreach {name node} {XMoff_nb nb XMoff_nc nc XMoff_vcn vcn XMoff_ds ds XMoff_st 
 }
 east_device XMrun_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS run} PD
 east_device XMhold_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS hold} run
-east_device XMlate_n sky130_fd_pr__nfet_01v8 0.42 2 1 {VSS late_n} late
+east_device XMlate_n sky130_fd_pr__nfet_01v8 0.42 4 1 {VSS late_n} late
 east_device XMnand_n1 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {pulse_n nand_mid} run
 east_device XMnand_n2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {nand_mid VSS} late_n
 east_device XMpre_n sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSS PRECHARGE} pulse_n

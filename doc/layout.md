@@ -183,6 +183,16 @@ single devices (start-up, follower of the I2 loop, inverters, test-bus switches)
 their own, and XR1 and XR2 lie side by side in the same orientation, each between two dummies, so
 their ratio holds over the resistor corner.
 
+The power-down and precharge circuit stands east of XR1, in a second row of single devices with
+lanes of its own between the first row's lanes and XR1's bus stub (y 28 to 41.5 um). Nets with both
+a gate and a strip on that row are joined by metal3 risers at its east end. The PD pull-down stack
+(ten 0.55/20 um devices with shared ring sides, snaking as TSEL's does in the detector) lies under
+the row. XRdelay (eight 130 um strips of res_high_po_0p35 in series between two dummies, both ends
+at the bottom) and XCdelay (one 30 um MIM unit, top plate up to the VDD rail in metal4, bottom plate
+down a metal3 strap to late) stand above it. In the LNA, XMprecharge (1/0.15 um) sits between XRcas
+and XRb: IB_LNA drops to the IB_LNA bus in metal2, RFIN rises through a via stack to the RFIN bar
+in metal4, and PRECHARGE leaves on metal2 to the left edge.
+
 ### What the rows simulate
 
 Magic writes each finger of the PTAT as a transistor of its own, 1249 in all, and every Newton
@@ -204,7 +214,7 @@ From the lvs check of `signoff run signoff/bukaro_core.toml` (the drawn cells' b
 | bukaro_lna | 35511 |
 | bukaro_buf | 2600 |
 | bukaro_det | 4640 |
-| bukaro_ptat | 80377 |
+| bukaro_ptat | 117510 (80377 before the power-down circuit) |
 
 `doc/bukaro_core.png` shows the four leaves side by side (`$PYTHON_EXE layout/snapshot.py bukaro_lna
 bukaro_buf bukaro_det bukaro_ptat`), and each block has its own picture in `doc/`.

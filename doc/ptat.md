@@ -3,7 +3,9 @@
 The block makes a current that rises with temperature at a slope set by a 3-bit code. It sources
 100 uA into the LNA's bias diode (IB_LNA) and the buffer's sink diode (IB_BUF), 10 uA into the LNA's
 cascode gate stack (IB_CAS), and a 10 uA copy of its core to the detector (IB_DET, TSEL=1) or the
-tester (IB_TEST, TSEL=0). The netlist is `blocks/bukaro_ptat.spice`.
+tester (IB_TEST, TSEL=0), and 20 uA to the downconverter's mirror (IB_MIX). At PD=1 it is off, and
+after PD falls it drives PRECHARGE, which recharges the input DC block through the LNA. The netlist
+is `blocks/bukaro_ptat.spice`.
 
 ## How it works
 
@@ -37,7 +39,7 @@ below the core current at tt.
 ### Slope DAC
 
 The DAC forms (1 + k) I_core - k I2 at node pq. nMOS sinks copy the core current from nc and pMOS
-sources copy I2 from pd, every finger 1 uA. At code 100 the sinks take 37 fingers and the sources
+sources copy I2 from pi2, every finger 1 uA. At code 100 the sinks take 37 fingers and the sources
 give back 31, so the pq diode (XMPq, 6 fingers) carries 6 uA. Each code step switches 11 more
 fingers into both sides, so the 27 C current stays put while the slope rises. TRIM2 is inverted
 before it steers, which turns the two's complement code into 0 to 7 equal steps above code 100 and
@@ -71,12 +73,46 @@ have 0.32 to 0.54 uA pull-downs copied from nc, so an open pin reads 0.
 The pMOS devices are pfet_01v8_lvt for headroom at 1.62 V, since the bottom device of each
 self-cascode already takes about 0.4 V.
 
+### Power-down and wake-up
+
+PD is a static pin. Its pull-down is ten nMOS devices (0.55/20 um) in series with their gates at
+VDD, as TSEL's in the detector, so an open pin reads 0 and the macro runs. A mirror of the PTAT
+would not do here, because PD turns the PTAT off and an open pin that started high would then hold
+the macro off for good. Two inverters make run (PD inverted) and hold (PD buffered).
+
+At PD=1 the block carries no current:
+
+| node | held at | by |
+|---|---|---|
+| pb, pi2, pq, po | VDD | XMoff_pb, XMoff_i2, XMoff_pq, XMoff_po (gate run) |
+| nb, nc, vcn, ds, st | VSS | XMoff_nb, XMoff_nc, XMoff_vcn, XMoff_ds, XMoff_st (gate hold) |
+| IB_LNA, IB_BUF, IB_CAS, IB_MIX | VSS | XMoff_lna, XMoff_buf, XMoff_cas, XMoff_mix (gate hold) |
+| start-up pull-up | cut | XMstartup_pull1/2 have their gates on hold instead of VSS |
+
+The mirror diodes are pulled down as well as their sources switched off, because an off lvt output
+still leaks, and each mirror would return that leakage multiplied by its ratio (50 in the LNA).
+IB_MIX is a 20 uA copy on po (10 fingers of 4/4 um), free of the code, through an nMOS switch that
+run opens at PD=1.
+
+When PD falls, PRECHARGE goes high until late, charged from run through XRdelay (about 1 Mohm)
+into XCdelay (1.8 pF to VDD), reaches the threshold of XMlate_n and XMlate_p. PRECHARGE closes
+XMprecharge in the LNA, which joins the mirror diode IB_LNA to RFIN, so the input DC block charges
+from the mirror instead of through Rb. XMreset holds late at VSS while PD is high, so every release
+gives a whole pulse. XCdelay's top plate is on VDD, so with PD tied low late rises with the supply
+and no pulse fires at power-up, where start-up relies on Rb as before.
+
+po and pi2 start from VDD after a power-down. On their own 10 uA each would take about a
+microsecond to come down, because every output mirror hangs on po and the DAC's sources on pi2.
+XMwake_po and XMwake_i2 join them to pb, which the start-up pulls down at once, until early rises
+(late past about 0.6 V). pq multiplies any difference between the diodes, so both switches open
+well before the pulse ends and the loops settle while RFIN is still tied to IB_LNA.
+
 ## Schematic
 
 ```
  VDD ──┬──────────────┬──────────────┬──────────────┬────────────────┬──────────────────┐
-   [XMP1] ─pb─  [XMP2 diode]    [XMPc]        [XMPb] 0.5 uA     [XMPd diode] ─pd─      [XMPo diode] ─po─
-       │nb            │pb           │nc            │ds               │pd                  │po
+   [XMP1] ─pb─  [XMP2 diode]    [XMPc]        [XMPb] 0.5 uA     [XMPd diode] ─pi2─     [XMPo diode] ─po─
+       │nb            │pb           │nc            │ds               │pi2                 │po
    [XMN1 diode] ─ [XMN2]       [XMNc diode]    XMsense(g2)     XMfollow(ds) ─g2─ XR2     XMNo_cas(vcn)
        │              │ns           │              │                 │                  [XMNo] (nc)
       VSS            XR1           VSS            VSS          (source g2)                  │
@@ -84,7 +120,7 @@ self-cascode already takes about 0.4 V.
                      VSS
  [ ] is a self-cascode: bottom l=4 (nMOS pair l=2), top short and wide, both on one gate
 
- pq:  [XMPq diode] from VDD, sources [XMsource..2](pd) through switches into pq,
+ pq:  [XMPq diode] from VDD, sources [XMsource..2](pi2) through switches into pq,
       sinks [XMsink..2](nc) through switches into sinksum, XMsink_cas(vcn) from sinksum to pq
  vcn: [XMPcn] 1 uA from pb into the long diode XMNcn
  st:  XMstartup_pull1/2 from VDD, XMstartup_sense (gate nb) to VSS, XMstartup_inject (gate st) pulls pb
@@ -168,7 +204,7 @@ block's own current is the supply current less the five outputs.
 |---|---|---|---|---|---|
 | core loop, overshoot after a 0.2 uA step into nb | 0 % | 0 % | 0 % | 0 % | `signoff sim signoff/bukaro.toml ptat_loop --corner C` |
 | core loop, settling to 2 % of the step (ns) | 402 | 440 | 409 | 361 | as above |
-| Vgs/R loop, overshoot of pd after a 0.2 uA step into XR2 | 0 % | 0 % | 0 % | 0 % | as above |
+| Vgs/R loop, overshoot of pi2 after a 0.2 uA step into XR2 | 0 % | 0 % | 0 % | 0 % | as above |
 | Vgs/R loop, settling to 2 % of the step (ns) | 506 | 583 | 615 | 701 | as above |
 | block alone, IB_LNA, IB_TEST and IB_CAS within 1 % after a 10 us ramp, code 000 / 011 (us) | 0.52 / 0.54 | 0.48 / 0.47 | 0.50 / 0.47 | 0.39 / 0.37 | `signoff sim signoff/bukaro.toml ptat_ramp --corner C` |
 | whole front end, startup row (us) | 1.13 | 0.98 | 0.52 | 0.63 | `signoff sim signoff/bukaro.toml startup --corner C` |
