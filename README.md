@@ -62,7 +62,7 @@ of 10 us or more) in `doc/crossings.md`.
 | bukaro_lna | 35511 |
 | bukaro_buf | 2600 |
 | bukaro_det | 4640 |
-| bukaro_ptat | 80377 |
+| bukaro_ptat | 117960 (80377 before the power-down circuit) |
 
 `.ci/run` took 2076 s (35 minutes) on the 8-core machine here, on a fresh clone of commit 6a39c44
 with an empty HOME, and both configurations ended SIGNOFF PASS with the figures above. That is over

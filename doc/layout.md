@@ -184,7 +184,7 @@ their own, and XR1 and XR2 lie side by side in the same orientation, each betwee
 their ratio holds over the resistor corner.
 
 The power-down and precharge circuit stands east of XR1, in a second row of single devices with
-lanes of its own between the first row's lanes and XR1's bus stub (y 28 to 41.5 um). Nets with both
+lanes of its own between the first row's lanes and XR1's bus stub (y 28 to 41 um). Nets with both
 a gate and a strip on that row are joined by metal3 risers at its east end. The PD pull-down stack
 (ten 0.55/20 um devices with shared ring sides, snaking as TSEL's does in the detector) lies under
 the row. XRdelay (eight 130 um strips of res_high_po_0p35 in series between two dummies, both ends
@@ -214,7 +214,7 @@ From the lvs check of `signoff run signoff/bukaro_core.toml` (the drawn cells' b
 | bukaro_lna | 35511 |
 | bukaro_buf | 2600 |
 | bukaro_det | 4640 |
-| bukaro_ptat | 117510 (80377 before the power-down circuit) |
+| bukaro_ptat | 117960 (80377 before the power-down circuit) |
 
 `doc/bukaro_core.png` shows the four leaves side by side (`$PYTHON_EXE layout/snapshot.py bukaro_lna
 bukaro_buf bukaro_det bukaro_ptat`), and each block has its own picture in `doc/`.

@@ -107,6 +107,17 @@ XMwake_po and XMwake_i2 join them to pb, which the start-up pulls down at once, 
 (late past about 0.6 V). pq multiplies any difference between the diodes, so both switches open
 well before the pulse ends and the loops settle while RFIN is still tied to IB_LNA.
 
+On the extraction (`signoff sim signoff/bukaro.toml standby` and `wakeup --corner C`):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| supply current at PD=1 after a 10 us ramp with PD high (uA) | 0.012 | | | 0.250 at 85 C | 0.2 at tt, 5 at ff, 1.98 V, 85 C |
+| M1's current within 1 % after PD falls (us) | 2.07 | 3.14 | 3.73 | 1.55 | 2 |
+
+The standby bench reads the supply from 280 to 300 us, because after the ramp the buffer's follower
+keeps charging the output DC block with its subthreshold current, which falls as 1/t (about 180 nA
+at 30 us at tt). The wakeup row misses at three corners, `doc/failure_wakeup_precharge.md` says why.
+
 ## Schematic
 
 ```
