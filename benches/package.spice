@@ -19,16 +19,14 @@
 Rport1 SRC1 P1 50 temp=-10.15
 Rport2 SRC2 P2 50 noisy=0
 
-* input: DC block, Lg, bond wire, pad
+* input: DC block, Lg, bond wire
 Cdc1 P1 in_block {board_cdc}
 Lg in_block lg_loss {lg}
 Rlg lg_loss in_bond {2*3.14159265*f0*lg/qind} tc1=2e-3
 Lbond_rfin in_bond rfin_bond {lbond}
 Rbond_rfin rfin_bond RFIN {rbond}
-Cpad_rfin RFIN 0 0.2p
 
 * degeneration: bond wire, then Ls to the bench's ground at LSGND (where its current is read)
-Cpad_lsrc LSRC 0 0.2p
 Lbond_lsrc LSRC lsrc_bond {lbond}
 Rbond_lsrc lsrc_bond ls_top {rbond}
 Ls ls_top ls_loss {ls}
@@ -39,10 +37,8 @@ Ld VBOARD ld_loss {ld}
 Rld ld_loss ltank_bond {2*3.14159265*f0*ld/qind} tc1=2e-3
 Lbond_ltank ltank_bond ltank_pad {lbond}
 Rbond_ltank ltank_pad LTANK {rbond}
-Cpad_ltank LTANK 0 0.2p
 
-* output: pad, bond wire, DC block
-Cpad_rfout RFOUT 0 0.2p
+* output: bond wire, DC block
 Lbond_rfout RFOUT rfout_bond {lbond}
 Rbond_rfout rfout_bond out_block {rbond}
 Cdc2 out_block P2 {board_cdc}

@@ -1,8 +1,20 @@
-* Bukaro LNA macro top: wires the four leaves
+* Bukaro LNA macro top: wires the leaves, a pad cell on every signal pin and the rail clamp
 
 .subckt bukaro VDD VSS RFIN LSRC LTANK RFOUT TRIM2 TRIM1 TRIM0 TSEL ATB
 Xlna VDD VSS RFIN LSRC LTANK IB_LNA IB_CAS bukaro_lna
 Xbuf VDD VSS LTANK RFOUT IB_BUF bukaro_buf
-Xptat VDD VSS TRIM2 TRIM1 TRIM0 TSEL IB_LNA IB_BUF IB_DET IB_TEST IB_CAS bukaro_ptat
-Xdet VDD VSS RFOUT TSEL IB_DET IB_TEST ATB bukaro_det
+Xptat VDD VSS trim2_core trim1_core trim0_core tsel_core IB_LNA IB_BUF IB_DET IB_TEST IB_CAS bukaro_ptat
+Xdet VDD VSS RFOUT tsel_core IB_DET IB_TEST ATB bukaro_det
+
+* pads and clamp
+Xpad_rfin RFIN VDD VSS bukaro_pad_rf
+Xpad_lsrc LSRC VDD VSS bukaro_pad_rf
+Xpad_rfout RFOUT VDD VSS bukaro_pad_rf
+Xpad_ltank LTANK VDD VSS bukaro_pad_tank
+Xpad_trim2 TRIM2 VDD VSS trim2_core bukaro_pad_io
+Xpad_trim1 TRIM1 VDD VSS trim1_core bukaro_pad_io
+Xpad_trim0 TRIM0 VDD VSS trim0_core bukaro_pad_io
+Xpad_tsel TSEL VDD VSS tsel_core bukaro_pad_io
+Xpad_atb ATB VDD VSS bukaro_pad_atb
+Xclamp VDD VSS bukaro_clamp
 .ends bukaro
