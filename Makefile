@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged extract model test sweeps sparams datasheet signoff-run
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged pad-rs extract model test sweeps sparams datasheet signoff-run
 
 # The model is compiled before any sign-off run, since signoff/bukaro.toml loads it into every simulation.
 MODEL_OSDI := build/bukaro.osdi
@@ -26,7 +26,7 @@ $(PYTHON_VENV)/.done:
 
 # Every target that simulates the front end needs the drawn leaves' extraction and the compiled
 # model, which signoff/bukaro.toml loads into every simulation.
-FRONT_END := setup gate-estimate ptat-merged $(MODEL_OSDI)
+FRONT_END := setup gate-estimate ptat-merged pad-rs $(MODEL_OSDI)
 
 sim: $(FRONT_END)
 	$(PYTHON) benches/sim_summary.py $(CORNER) $(VDD) $(TEMP)
@@ -94,7 +94,13 @@ ptat-merged: layout
 	signoff extract signoff/bukaro_core.toml bukaro_ptat
 	python3 layout/merge_fingers.py bukaro_ptat
 
-extract: gate-estimate ptat-merged
+# The pads are simulated with their diodes' series resistance, which the kit's subcircuits lose.
+PADS := bukaro_pad_rf bukaro_pad_tank bukaro_pad_io bukaro_pad_atb
+pad-rs: layout
+	signoff extract signoff/bukaro_core.toml $(PADS)
+	python3 layout/diode_rs.py $(PADS)
+
+extract: gate-estimate ptat-merged pad-rs
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 

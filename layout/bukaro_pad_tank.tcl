@@ -6,8 +6,8 @@ open_block bukaro_pad_tank
 
 # ---------------------------------------------------------------- place
 
-set up_w 13.8
-set down_w 13.2
+set up_w 13.4
+set down_w 12.8
 set diode_y 14.5
 set up1_x 11.0
 set up2_x 32.0
@@ -32,8 +32,10 @@ foreach x [list $up1_x $up2_x] {
 ring_loop $down_x $diode_y $down_ring $down_ring
 
 # PAD: via stacks over XDup1 and XDdown, metal5 from the pad down to them
-set up_stack [expr {$up_w / 2.0 - 0.5}]
-set down_stack [expr {$down_w / 2.0 - 0.5}]
+# The stacks and metal5 are kept narrow, well inside the rings, since their fringe to the rings
+# counts in the pad's capacitance.
+set up_stack 3.0
+set down_stack 3.0
 stack [expr {$up1_x - $up_stack}] [expr {$diode_y - $up_stack}] [expr {$up1_x + $up_stack}] [expr {$diode_y + $up_stack}]
 stack [expr {$down_x - $down_stack}] [expr {$diode_y - $down_stack}] [expr {$down_x + $down_stack}] [expr {$diode_y + $down_stack}]
 rect m5 [expr {$up1_x - $up_stack - 0.2}] $diode_y [expr {$up1_x + $up_stack + 0.2}] $pad_y
