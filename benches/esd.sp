@@ -27,15 +27,20 @@ alterparam v_rfin = 1000
 reset
 tran 1n 500n 0 1n uic
 meas tran rfin_pos_vss max v(rfin)
+set rfin_pos_vss = $&rfin_pos_vss
 let rfin_lsrc = v(rfin) - v(lsrc)
 meas tran rfin_pos_lsrc max rfin_lsrc
+set rfin_pos_lsrc = $&rfin_pos_lsrc
 meas tran vdd_pos max v(vdd)
+set vdd_pos = $&vdd_pos
 alterparam v_rfin = -1000
 reset
 tran 1n 500n 0 1n uic
 meas tran rfin_neg_vss min v(rfin)
+set rfin_neg_vss = $&rfin_neg_vss
 let rfin_lsrc = v(rfin) - v(lsrc)
 meas tran rfin_neg_lsrc min rfin_lsrc
+set rfin_neg_lsrc = $&rfin_neg_lsrc
 
 * TRIM0 at 2 kV, both polarities, read at the core side of the series resistor
 alterparam v_rfin = 0
@@ -43,16 +48,36 @@ alterparam v_trim = 2000
 reset
 tran 1n 500n 0 1n uic
 meas tran trim_pos_core max v(xdut.trim0_core)
+set trim_pos_core = $&trim_pos_core
 meas tran trim_pos_pad max v(trim0)
+set trim_pos_pad = $&trim_pos_pad
 alterparam v_trim = -2000
 reset
 tran 1n 500n 0 1n uic
 meas tran trim_neg_core min v(xdut.trim0_core)
+set trim_neg_core = $&trim_neg_core
 meas tran trim_neg_pad min v(trim0)
+set trim_neg_pad = $&trim_neg_pad
 
-let rfin_peak_v = max(max(rfin_pos_vss, rfin_pos_lsrc), max(-rfin_neg_vss, -rfin_neg_lsrc))
-let trim_peak_v = max(trim_pos_core, -trim_neg_core)
-let trim_pad_peak_v = max(trim_pos_pad, -trim_neg_pad)
+* the largest magnitude of each set
+let rfin_peak_v = ($rfin_pos_vss)
+if ($rfin_pos_lsrc) > rfin_peak_v
+  let rfin_peak_v = ($rfin_pos_lsrc)
+end
+if -($rfin_neg_vss) > rfin_peak_v
+  let rfin_peak_v = -($rfin_neg_vss)
+end
+if -($rfin_neg_lsrc) > rfin_peak_v
+  let rfin_peak_v = -($rfin_neg_lsrc)
+end
+let trim_peak_v = ($trim_pos_core)
+if -($trim_neg_core) > trim_peak_v
+  let trim_peak_v = -($trim_neg_core)
+end
+let trim_pad_peak_v = ($trim_pos_pad)
+if -($trim_neg_pad) > trim_pad_peak_v
+  let trim_pad_peak_v = -($trim_neg_pad)
+end
 echo "rfin_peak_v = $&rfin_peak_v"
 echo "trim_peak_v = $&trim_peak_v"
 echo "trim_pad_peak_v = $&trim_pad_peak_v"
