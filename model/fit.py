@@ -60,11 +60,12 @@ def read_package(path=PACKAGE):
         raise FitError(f"{path}: no .param {', '.join(missing)}")
     board = {name: _number(params[key]) for name, key in wanted.items()}
 
+    # The drawn pad cells are part of the core, so a package without stand-ins has cpad = 0.
     pads = {pin: _number(value) for pin, value in
             re.findall(r"(?mi)^Cpad_(\w+)\s+\w+\s+0\s+(\S+)\s*$", text)}
-    if set(pads) != {"rfin", "lsrc", "ltank", "rfout"} or len(set(pads.values())) != 1:
+    if pads and (set(pads) != {"rfin", "lsrc", "ltank", "rfout"} or len(set(pads.values())) != 1):
         raise FitError(f"{path}: expected one pad capacitance on rfin, lsrc, ltank and rfout, found {pads}")
-    board["cpad"] = pads["rfin"]
+    board["cpad"] = pads["rfin"] if pads else 0.0
 
     tc1 = set(re.findall(r"(?mi)^R(?:lg|ls|ld)\s.*\btc1\s*=\s*(\S+)", text))
     if len(tc1) != 1:

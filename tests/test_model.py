@@ -95,7 +95,7 @@ def test_package_values():
     assert board["ls"] == pytest.approx(0.65e-9)
     assert board["ld"] == pytest.approx(33e-9)
     assert board["cdc"] == pytest.approx(100e-12)
-    assert board["cpad"] == pytest.approx(0.2e-12)
+    assert board["cpad"] == 0.0
     assert board["tc1"] == pytest.approx(2e-3)
 
 
