@@ -132,7 +132,7 @@ tt), when the trigger has charged and VDD rises on the tail of the zap.
 Both columns are `signoff sim signoff/bukaro.toml rf --corner tt --samples 0`, before on the
 tree without pads and after with the drawn pads and no stand-ins. Lg and Ls are not re-matched
 here. The reverse isolation falls by about 7 dB. We take it to be RFIN and RFOUT coupling to the rails
-through their pads, which was not examined further. In the same tree the start-up after a 10 us ramp is 1.34 us and the power
-16.1 mW at tt, as before. The model bench at tt fits the core with its pads to a gain error of
+through their pads, which was not examined further. In the same tree at tt the start-up after a 10 us ramp is 1.34 us, the power 16.1 mW, the
+detector error 0.64 dB and the NF spread 0.90 dB (benches startup, power, testmode and trim). The model bench at tt fits the core with its pads to a gain error of
 0.067 dB (`signoff sim signoff/bukaro.toml model --corner tt --samples 0`), and the model reads
 `cpad = 0` from a package without stand-ins.
