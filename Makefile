@@ -8,7 +8,7 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged pad-rs extract model test sweeps sparams datasheet signoff-run
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged pad-rs clamp-merged extract model test sweeps sparams datasheet signoff-run
 
 # The model is compiled before any sign-off run, since signoff/bukaro.toml loads it into every simulation.
 MODEL_OSDI := build/bukaro.osdi
@@ -26,7 +26,7 @@ $(PYTHON_VENV)/.done:
 
 # Every target that simulates the front end needs the drawn leaves' extraction and the compiled
 # model, which signoff/bukaro.toml loads into every simulation.
-FRONT_END := setup gate-estimate ptat-merged pad-rs $(MODEL_OSDI)
+FRONT_END := setup gate-estimate ptat-merged pad-rs clamp-merged $(MODEL_OSDI)
 
 sim: $(FRONT_END)
 	$(PYTHON) benches/sim_summary.py $(CORNER) $(VDD) $(TEMP)
@@ -102,7 +102,12 @@ pad-rs: layout
 	signoff extract signoff/bukaro_core.toml $(PADS)
 	python3 layout/diode_rs.py $(PADS)
 
-extract: gate-estimate ptat-merged pad-rs
+# The clamp's 600 fingers are merged as the PTAT's are, since every bench carries the clamp.
+clamp-merged: layout
+	signoff extract signoff/bukaro_core.toml bukaro_clamp
+	python3 layout/merge_fingers.py bukaro_clamp
+
+extract: gate-estimate ptat-merged pad-rs clamp-merged
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
