@@ -40,6 +40,16 @@ Every figure is from the wakeup bench at the corner named, on the schematic (sch
 | po and pi2 joined to pb until early, one delay MIM unit (ext) | 2.54 | 3.80 |
 | the same with a boost of about 200 uA from VDD into IB_LNA until early (ext) | 2.72 | 3.86 |
 | the same without the boost, a 4 um precharge switch and a later end of the pulse (ext, committed) | 2.07 | 3.73 |
+| an nMOS-input amplifier in the LNA comparing RFIN with IB_LNA and driving a 4 um pMOS pull-up from VDD into RFIN, in place of XMprecharge (sch) | 2.52 | 2.95 |
+| the same with a pMOS input pair (sch) | 3.21 | 4.25 |
+| plus a precharge of IB_CAS, four times its current from po during the pulse into a replica of the stack at four times the conductance (sch) | 2.64 | 2.81 |
+| the same with a 0.9 pF delay capacitor (sch) | 2.40 | 2.85 |
+| replica resistors drawn as XRcas, 1.8 pF again (sch) | 2.71 | 2.90 |
+| boost of twice the current from a plain l=4 pMOS, replica at twice the conductance, footer switch on the amplifier's loads (sch) | 1.89 | 2.25 |
+| the same with a 2 um tail and a 3 um reference device (sch, best) | 1.93 | 1.94 |
+| nMOS joins of po and pi2 to pb in place of the pMOS ones, 2 um pull-up (sch) | 2.45 | 2.16 |
+| transmission-gate joins of po and pi2 to pb, 2 um pull-up (sch) | 1.99 | 2.44 |
+| a pulled-down pq or po, 5 to 40 fingers of nc until early (sch) | 1.99 to 2.89 | 1.01 to 3.14 |
 
 Joining pq to pb upset the core, because the DAC's sinks then pull on pb. The boost charged RFIN in
 under a microsecond at tt but overshot to 1.02 V at ss_cold, and the diode did not bring it back
@@ -47,9 +57,44 @@ before the pulse ended. Letting the delay capacitor sit on VSS made the one-shot
 power-up ramp as well, which moved start-up at ss_cold from 0.67 to 1.40 us. Its top plate is on
 VDD now, and start-up at ss_cold is 0.87 us (1.36 us at tt, against 1.34 before the change).
 
+The amplifier attempts were not drawn, so the committed circuit is unchanged. The best of them met
+the row on the schematic at three corners and missed it at ss_hot (`signoff sim signoff/bukaro.toml
+wakeup --corner C --samples 0 --schematic`):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| wake-up (us) | 1.93 | 2.07 | 1.94 | 1.94 |
+| committed circuit, schematic (us) | 2.27 | 3.09 | 4.12 | 2.02 |
+
+In it a pMOS pair (w=2 and 3 um, l=0.5) with an nMOS mirror load compares RFIN with IB_LNA while
+PRECHARGE is high and drives a 4 um pMOS from VDD into RFIN. The wider reference device makes the
+pull-up let go a few millivolts short of IB_LNA, and Rb closes the rest. A footer switch under the
+loads is needed, because at PD=1 both inputs sit at 0 V and the pair would otherwise pass current
+from the pull-up's off switch to VSS (RFIN then sat at 39 mV at ff_cold before the release). In the
+PTAT a 20 uA copy of po (w=40, l=4, no self-cascode top, whose overlap kicked po by 14 mV when the
+switch opened) feeds IB_CAS during the pulse, and in the LNA two resistors drawn as XRcas, a 2 um
+diode and a switch on PRECHARGE take it, so IB_CAS comes up three times as fast, to within 10 mV of
+its own voltage at tt and ss_cold. On the schematic the standby at tt stayed at 0.012 uA and
+start-up was 1.17 us at tt and 0.88 us at ss_cold. The rf rows were not run.
+
+The sweep around it shows little margin. Tail lengths of 2, 4 and 8 um, reference widths of 3, 4 and
+6 um and pull-up widths of 3, 4 and 6 um gave ss_cold from 1.94 to 3.26 us, and ss_hot never below
+1.99 us. Three things were left:
+
+- IB_LNA is no target until IB_CAS opens XMcasrep. Without the IB_CAS precharge, IB_LNA ran to VDD
+  on its 10 pF and the pull-up took RFIN with it. IB_CAS alone, 10 uA into 5 pF, needs about 2 us at
+  ss_cold to come within 1 %.
+- At ss_hot po is still 20 mV high when early opens the joins and takes a microsecond to reach
+  0.876 V, and pq comes down from VDD only 1.75 us after PD falls. IB_LNA is 2 mV short then. At
+  ff_cold the join holds po 30 mV low, every mirror gives more, and IB_CAS rises to 1.18 V (1.09 V final)
+  before the stack brings it back. Stronger joins (nMOS or transmission gates) pull pb down with
+  them at ss_cold and settle later.
+- At tt the pull-up still holds RFIN 1.5 mV above IB_LNA and the replica holds IB_CAS 7 mV high
+  until the pulse ends at 1.9 us, so M1's current is 2 % high until then.
+
 ## Fix
 
-None in this cut, so the row stays failing. A fix needs more charge current than the mirror's
-100 uA, cut off before RFIN passes the diode's voltage at every corner, and a pulse whose end does
-not depend on a pMOS threshold at 1.62 V, for example a second time constant for early and a longer
-one for the pulse. The standby rows hold.
+None in this cut, so the row stays failing. The amplifier and the IB_CAS precharge take care of
+the two large capacitors, so a fix now needs the PTAT's po and pq back within about 1 % of their
+current in a microsecond at ss_hot, and a pulse that ends once RFIN and IB_CAS have arrived rather
+than after a fixed delay. The standby rows hold.
