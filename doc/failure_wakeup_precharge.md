@@ -50,6 +50,7 @@ Every figure is from the wakeup bench at the corner named, on the schematic (sch
 | nMOS joins of po and pi2 to pb in place of the pMOS ones, 2 um pull-up (sch) | 2.45 | 2.16 |
 | transmission-gate joins of po and pi2 to pb, 2 um pull-up (sch) | 1.99 | 2.44 |
 | a pulled-down pq or po, 5 to 40 fingers of nc until early (sch) | 1.99 to 2.89 | 1.01 to 3.14 |
+| po stiffened during the pulse by a switched copy of its diode and of its sink, 10 or 30 fingers, no cascode on the sink (sch) | 3.10 to 3.60 | 2.76 to 3.11 |
 
 Joining pq to pb upset the core, because the DAC's sinks then pull on pb. The boost charged RFIN in
 under a microsecond at tt but overshot to 1.02 V at ss_cold, and the diode did not bring it back
