@@ -51,6 +51,7 @@ Every figure is from the wakeup bench at the corner named, on the schematic (sch
 | transmission-gate joins of po and pi2 to pb, 2 um pull-up (sch) | 1.99 | 2.44 |
 | a pulled-down pq or po, 5 to 40 fingers of nc until early (sch) | 1.99 to 2.89 | 1.01 to 3.14 |
 | po stiffened during the pulse by a switched copy of its diode and of its sink, 10 or 30 fingers, no cascode on the sink (sch) | 3.10 to 3.60 | 2.76 to 3.11 |
+| best amplifier attempt without the join of pi2 to pb (sch) | 2.44 | 3.65 |
 
 Joining pq to pb upset the core, because the DAC's sinks then pull on pb. The boost charged RFIN in
 under a microsecond at tt but overshot to 1.02 V at ss_cold, and the diode did not bring it back
@@ -89,7 +90,8 @@ The sweep around it shows little margin. Tail lengths of 2, 4 and 8 um, referenc
   0.876 V, and pq comes down from VDD only 1.75 us after PD falls. IB_LNA is 2 mV short then. At
   ff_cold the join holds po 30 mV low, every mirror gives more, and IB_CAS rises to 1.18 V (1.09 V final)
   before the stack brings it back. Stronger joins (nMOS or transmission gates) pull pb down with
-  them at ss_cold and settle later.
+  them at ss_cold and settle later. Without the join of pi2, pq falls ahead of the DAC's sources,
+  and IB_LNA overshoots to 1.25 V at ss_hot.
 - At tt the pull-up still holds RFIN 1.5 mV above IB_LNA and the replica holds IB_CAS 7 mV high
   until the pulse ends at 1.9 us, so M1's current is 2 % high until then.
 
