@@ -88,8 +88,8 @@ The sweep around it shows little margin. Tail lengths of 2, 4 and 8 um, referenc
   ss_cold to come within 1 %.
 - At ss_hot po is still 20 mV high when early opens the joins and takes a microsecond to reach
   0.876 V, and pq comes down from VDD only 1.75 us after PD falls. IB_LNA is 2 mV short then. At
-  ff_cold the join holds po 30 mV low, every mirror gives more, and IB_CAS rises to 1.18 V (1.09 V final)
-  before the stack brings it back. Stronger joins (nMOS or transmission gates) pull pb down with
+  ff_cold the join holds po 30 mV low, every mirror gives more, and IB_CAS rises to 1.18 V
+  (1.09 V final) before the stack brings it back. Stronger joins (nMOS or transmission gates) pull pb down with
   them at ss_cold and settle later. Without the join of pi2, pq falls ahead of the DAC's sources,
   and IB_LNA overshoots to 1.25 V at ss_hot.
 - At tt the pull-up still holds RFIN 1.5 mV above IB_LNA and the replica holds IB_CAS 7 mV high
