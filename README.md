@@ -5,19 +5,22 @@ satellite environmental data-collection radio. An inductively degenerated cascod
 trimmed PTAT current, so its gm rises with temperature and its noise figure stays nearly flat from
 -40 to 85 C. A common-drain follower drives the 50 ohm output from a mirrored copy of the same
 current. A self-biased PTAT reference with start-up and a 3-bit slope code sets the bias, and an
-envelope detector reads the gain on an analog test bus. There is no logic.
+envelope detector reads the gain on an analog test bus. Every pin has a drawn pad with ESD diodes,
+a rail clamp sits between VDD and VSS, and a PD pin powers the macro down. There is no logic.
 
 ```
- board and package (benches/package.spice)               | core: bukaro (blocks/bukaro.spice wires the leaves)
-                                                         |
- port 1 -- 100p -- Lg 52n (Q=10) -- bond 1n -+- RFIN ----+- bukaro_lna: M1 (Cex g-s, Rb bias) + M2 cascode ----- LTANK --+
- 50 ohm at 290 K                  pad 0.2 pF |           |    M1 source -- LSRC -- bond 1n -- Ls 0.65n (Q=10) -- ground   |
- board VDD -- Ld 33n (Q=10) -- bond 1n -- LTANK          |    M2's gate on a stack fed by IB_CAS, Ctank and Rp at LTANK  |
-                                                         | bukaro_buf: follower M3, RC-filtered sink M4 <----------------+
- port 2 -- 100p -- bond 1n ----------------- RFOUT ------+---- M3 source
- LSRC, LTANK and RFOUT pads 0.2 pF each                  | bukaro_det: AC-coupled follower, hold C, test mux -> ATB
- board VDD, ground -- bond 1n each -- VDD, VSS           | bukaro_ptat: self-cascode PTAT core + start-up, slope DAC,
- TRIM2..0, TSEL from the tester                          |    IB_LNA, IB_BUF, IB_CAS, IB_DET (TSEL=1), IB_TEST (TSEL=0)
+ board and package (benches/package.spice)           | core: bukaro (blocks/bukaro.spice wires the leaves and pads)
+                                                     |
+ port 1 -- 100p -- Lg 52n (Q=10) -- bond 1n -- RFIN -+- pad_rf -- bukaro_lna: M1 (Cex g-s, Rb bias) + M2 cascode --- LTANK --+
+ 50 ohm at 290 K                                     |    M1 source -- LSRC -- pad_rf -- bond 1n -- Ls 0.65n (Q=10) -- ground |
+ board VDD -- Ld 33n (Q=10) -- bond 1n -- LTANK -----+- pad_tank   M2's gate on a stack fed by IB_CAS, Ctank and Rp at LTANK |
+                                                     | bukaro_buf: follower M3, RC-filtered sink M4 <-----------------------+
+ port 2 -- 100p -- bond 1n -------------- RFOUT -----+- pad_rf -- M3 source
+                                                     | bukaro_det: AC-coupled follower, hold C, test mux -- pad_atb -- ATB
+ board VDD, ground -- bond 1n each -- VDD, VSS ------+- bukaro_clamp: RC-triggered rail clamp
+ TRIM2..0, TSEL, PD from the tester -----------------+- pad_io each -- bukaro_ptat: self-cascode PTAT core + start-up, slope DAC,
+                                                     |    IB_LNA, IB_BUF, IB_CAS, IB_DET (TSEL=1), IB_TEST (TSEL=0), IB_MIX (no pad);
+                                                     |    PD=1 holds it off, PD falling fires the precharge of RFIN
 ```
 
 ## Results

@@ -14,5 +14,5 @@ steps of a few ps, so the first ESD run did not finish in 30 minutes.
 
 Every pad diode now carries `rs_int` at the cards' 600 and 981 ohm um^2, as the kit's own ESD
 wrappers override it. The schematics give it on the instance, and `make pad-rs` writes the
-pads' extraction with it (`layout/diode_rs.py`), which both configurations simulate. The rf bench
+pads' extraction with it (`layout/diode_rs.py`), which `signoff/bukaro.toml` simulates. The rf bench
 runs again in about 90 s and the whole ESD bench in about the same time a corner.

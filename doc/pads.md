@@ -10,12 +10,19 @@ placed by the top `blocks/bukaro.spice`:
 |---|---|---|
 | RFIN, LSRC, RFOUT | bukaro_pad_rf | the pin itself |
 | LTANK | bukaro_pad_tank | the pin itself |
-| TRIM2, TRIM1, TRIM0, TSEL | bukaro_pad_io | `trim2_core` .. `tsel_core`, to the PTAT and detector |
+| TRIM2, TRIM1, TRIM0, TSEL, PD | bukaro_pad_io | `trim2_core` .. `tsel_core` and `pd_core`, to the PTAT and detector |
 | ATB | bukaro_pad_atb | the pin itself |
 | VDD, VSS | bukaro_clamp | |
 
 The package model no longer has the 0.2 pF stand-ins at RFIN, LSRC, LTANK and RFOUT, since the
-drawn pads bring their own capacitance. Lg and Ls are left as they were.
+drawn pads bring their own capacitance. IB_MIX has no pad, because it stays on the die for the
+downconverter.
+
+Lg and Ls were checked against the larger RFIN capacitance and left at 52 nH and 0.65 nH. With the
+drawn pads the rf bench at tt gives S11 of -25.8 dB and NF of 2.485 dB at 52 nH, against -20.7 dB and
+2.426 dB at 50 nH, so the match still has its minimum near 52 nH, and NF stays within 0.04 dB of
+the 2.45 dB that the stand-ins gave (`signoff sim signoff/bukaro.toml rf --corner tt --samples 0`,
+every leaf extracted, the clamp's fingers merged).
 
 ## Cells
 
@@ -63,7 +70,9 @@ as loaded by signoff a pad diode has almost no series resistance. That hides the
 an ESD run, and the two diodes in series of the tank pad then have no operating point
 (`doc/failure_pad_diode_rs.md`). Every pad diode therefore carries `rs_int=600` or `rs_int=981`.
 The schematics give it on the instance, and `make pad-rs` writes `build/extracted/CELL_rs.spice`
-from the extraction, which is what both configurations simulate for the four pads. The
+from the extraction, which is what `signoff/bukaro.toml` simulates for the four pads. The core
+configuration judges the pads on the netlist that signoff extracts, since `make pad-rs` needs that
+netlist first; the pad capacitance at 0 V is the same on both (421.15 fF at tt). The
 `make` targets that simulate the front end build it first.
 
 | port | bukaro_pad_rf, bukaro_pad_tank, bukaro_pad_atb | bukaro_pad_io |
