@@ -23,6 +23,7 @@ from meas.raw import RawFileError, read_raw  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "bukaro"
 SPEC = RUN / "spec"
+CORE_SPEC = ROOT / "build" / "signoff" / "bukaro_core" / "spec"
 SWEEPS = ROOT / "build" / "sweeps"
 CROSSINGS = ROOT / "build" / "crossings" / "crossings.csv"
 POWER_RUN = ROOT / "build" / "signoff" / "bukaro.sim.power" / "spec" / "values.csv"
@@ -48,6 +49,11 @@ PINS = [
     ("PD", "static", "1 powers the macro down, 0 (or open) runs it"),
     ("IB_MIX", "bias out", "20 uA sink for the downconverter's mirror, free of the code, off at PD=1"),
 ]
+
+# pad capacitance at 0 V, printed by the core configuration's pad bench
+PAD_FIGURES = (("bukaro_pad_rf", "RFIN, LSRC, RFOUT", "rf_cap_ff"), ("bukaro_pad_tank", "LTANK", "tank_cap_ff"),
+               ("bukaro_pad_io", "TRIM2..TRIM0, TSEL, PD", "io_cap_ff"), ("bukaro_pad_atb", "ATB", "atb_cap_ff"))
+PAD_CORNERS = ("tt", "ss_cold", "ff_cold")
 
 # rows shown corner by corner
 POWER_DOWN_ROWS = ("standby", "standby_hot", "wakeup")
@@ -155,6 +161,26 @@ def corner_table(figures, rows, names):
         for figure in found:
             lines.append(f"| {spec['name']} | {limit_text(spec)} | {figure.where} | {figure.value:.4g}{unit} | "
                          f"{netlist_words(figure)} |")
+    return "\n".join(lines)
+
+
+def pad_table():
+    """Each pad cell's capacitance at 0 V and each corner, from the last core configuration run."""
+    found = {}
+    for corner in PAD_CORNERS:
+        path = CORE_SPEC / "pad_cap" / corner / "run.log"
+        try:
+            text = path.read_text()
+        except OSError:
+            fail(f"{path.relative_to(ROOT)} is missing: run `signoff run signoff/bukaro_core.toml` first")
+        for _, _, name in PAD_FIGURES:
+            match = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", text)
+            if len(match) != 1:
+                fail(f"{path.relative_to(ROOT)}: expected one '{name} = ...' line, found {len(match)}")
+            found[(name, corner)] = float(match[0])
+    lines = ["| cell | pins | " + " | ".join(PAD_CORNERS) + " |", "|---|---|" + "---|" * len(PAD_CORNERS)]
+    for cell, pins, name in PAD_FIGURES:
+        lines.append(f"| {cell} | {pins} | " + " | ".join(f"{found[(name, corner)]:.0f} fF" for corner in PAD_CORNERS) + " |")
     return "\n".join(lines)
 
 
@@ -501,6 +527,12 @@ side of TRIM0's resistor to VSS at 2 kV. The kit's models have no snapback or th
 these runs show the current path and the voltage that it leaves, not that the devices survive.
 
 {corner_table(figures, rows, ESD_ROWS)}
+
+Each pad cell's capacitance from its pin to every other port at 0 V and 401.635 MHz, on the
+extraction (the pad bench of `signoff run signoff/bukaro_core.toml`). The RF pad's row holds it at
+450 fF or less; in operation both diodes of an RF pin are reverse biased, so the pin sees less.
+
+{pad_table()}
 
 ## Application conditions
 

@@ -182,7 +182,7 @@ XMpre_p PRECHARGE pulse_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=
 * any difference between them, so the switches open at early, when late passes about 0.6 V, well
 * before the precharge ends. The loops then settle, and IB_LNA with RFIN, while the switch to RFIN
 * is still closed.
-XMwake_po po early pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kohm against near 7 pF on po
+XMwake_po po early pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; passes 0.75 to 0.9 V weakly at 1.62 V, so po takes about 0.25 us to follow pb at ss_cold
 XMwake_i2 pi2 early pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMwake_po, for the DAC's sources
 XMearly_n early_n late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong, so early_n falls with late near 0.45 V
 XMearly_p early_n late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, little current while late crosses

@@ -218,3 +218,77 @@ blocks come from the run that the README names).
      - That path is fitted as a share of the tank's own admittance, at most all of it
        (``doc/failure_model_unstable_fit.md``).
      - the model fault of ``signoff run``; the normal fits are unchanged at the four corners.
+
+Review of the pads, ESD and power-down
+--------------------------------------
+
+Before the pads, the clamp and the PD pin were added, the plan for them was read once more, and a
+review of main found three gaps of its own (G0 to G2). E2, E3, E6 and E7 are the plan's findings
+that this step carries. The figures in the last column come from ``signoff run signoff/bukaro.toml``
+and ``signoff run signoff/bukaro_core.toml`` on the run that the README names, every leaf simulated
+from its extraction, unless a line names another command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - G0
+     - ``make sim`` on a fresh clone stopped with no figures, because it depended on the Python
+       set-up only while the rows simulate the extraction. ``noise``, ``trim`` and ``testmode`` had
+       the same gap, and ``make noise`` also looked for M1 by its schematic name.
+     - high
+     - Every target that simulates the front end depends on the extraction, the merged netlists and
+       the compiled model. The noise split finds M1 by its gate net.
+     - ``.ci/run`` runs ``make sim CORNER=ss VDD=1.62 TEMP=85`` on its clean checkout before
+       ``make test``.
+   * - G1
+     - CI took 2076 and 2229 s against its 30-minute aim. The LNA was simulated finger by finger and
+       testmode ran 34 transients at ``reltol=1e-5``.
+     - medium, for CI
+     - The LNA's and the clamp's fingers and MIM units are merged as the PTAT's are
+       (``doc/layout.md``), and testmode runs at ``reltol=1e-4`` with a 70 ps step cap
+       (``doc/failure_det_reltol.md``). The detector error moves by at most 0.014 dB.
+     - the CI time that the README gives.
+   * - G2
+     - A 1 us supply ramp gives start-up 3.70 us after the ramp at ss_cold, and a 1 nF input DC
+       block does not settle within 20 us, so the datasheet must ask for a 10 us ramp and a block of
+       120 pF or less.
+     - medium, application
+     - Not fixed. The precharge fires on PD's falling edge only, and no supply detector fires it at
+       power-up. The aims stand in ``signoff/pending``.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - E2
+     - The kit's diode cards divide rs by the area, so a 2 kV rating on an RF pin needs about 0.8 pF
+       of diodes. The kit's combined cards also give rs in ohm m^2 while the area is in um^2, so as
+       loaded the diodes have no series resistance at all.
+     - high
+     - RF pins are rated 1 kV with about 420 fF of pad and diodes, static pins 2 kV. Every pad diode
+       carries rs at the cards' 600 and 981 ohm um^2 (``doc/failure_pad_diode_rs.md``). Lg and Ls
+       were checked against the drawn pads and kept.
+     - esd_rfin and esd_trim at every corner; pad_rf_cap in the core configuration; the rf rows with
+       the drawn pads.
+   * - E3
+     - After a long power-down the input DC block is empty, and recharging it through Rb takes about
+       2.3 us at tt.
+     - high
+     - A one-shot from PD's falling edge closes a switch from the LNA's mirror diode to RFIN, and
+       the PTAT's diodes po and pi2 are joined to pb while it recovers. The row is still missed at
+       three corners (``doc/failure_wakeup_precharge.md``, with every attempt).
+     - wakeup at every corner, listed in ``signoff/pending``.
+   * - E6
+     - A PD pull-down made as a mirror of the PTAT vanishes when PD turns the PTAT off, so an open PD
+       pin that starts high would hold the macro off for good.
+     - high
+     - PD's pull-down is ten 0.55/20 um nMOS in series with their gates at VDD, as TSEL's.
+     - every locked row runs with PD driven low by the tester; standby after a ramp with PD high.
+   * - E7
+     - At ff, 85 C and 1.98 V the PTAT's off output stacks leak tens of nA into the LNA's 1:50
+       mirror, which M1 returns as microamps.
+     - medium
+     - PD pulls IB_LNA, IB_BUF, IB_CAS and IB_MIX to VSS, along with the PTAT's own nodes.
+     - standby at tt and standby_hot at ff, 1.98 V, 85 C; the planted fault that leaves the core
+       running at PD = 1 fails standby.

@@ -297,5 +297,6 @@ From the lvs check of `signoff run signoff/bukaro_core.toml` (the drawn cells' b
 | bukaro_det | 4640 |
 | bukaro_ptat | 117960 (80377 before the power-down circuit) |
 
-`doc/bukaro_core.png` shows the four leaves side by side (`$PYTHON_EXE layout/snapshot.py bukaro_lna
-bukaro_buf bukaro_det bukaro_ptat`), and each block has its own picture in `doc/`.
+`doc/bukaro_core.png` shows the nine leaves side by side (`$PYTHON_EXE layout/snapshot.py bukaro_lna
+bukaro_buf bukaro_ptat bukaro_det bukaro_pad_rf bukaro_pad_tank bukaro_pad_io bukaro_pad_atb
+bukaro_clamp`), and the LNA, buffer, PTAT, detector, RF pad and clamp have their own pictures in `doc/`.

@@ -82,6 +82,10 @@ netlist first; the pad capacitance at 0 V is the same on both (421.15 fF at tt).
 | VSS | metal1, the shield's left edge | metal1, the shield's left edge |
 | CORE | | metal3, bottom edge |
 
+![bukaro_pad_rf](bukaro_pad_rf.png)
+
+The picture is `doc/bukaro_pad_rf.png` (`$PYTHON_EXE layout/snapshot.py bukaro_pad_rf`), 63.0 x 85.5 um.
+
 ## Rail clamp
 
 The trigger is four 26 kohm res_high_po units from VDD to TRIG and two 1 pF MIM units from TRIG to
@@ -106,6 +110,10 @@ on metal3 at the bottom of its trunk.
 The command is `signoff sim signoff/bukaro_core.toml clamp --corner C`, with `--at temp=85` for
 the last column (1.98 V). The leakage is read from a transient, 28 to 30 us after the ramp. It is a small
 part of the macro's standby limits (0.2 uA at tt, 5 uA at ff, 1.98 V and 85 C).
+
+![bukaro_clamp](bukaro_clamp.png)
+
+The picture is `doc/bukaro_clamp.png` (`$PYTHON_EXE layout/snapshot.py bukaro_clamp`), 64.9 x 68.9 um.
 
 ## ESD bench
 
