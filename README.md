@@ -25,40 +25,55 @@ a rail clamp sits between VDD and VSS, and a PD pin powers the macro down. There
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bukaro.toml` in this tree at commit b887bbf,
+Every figure below comes from one `signoff run signoff/bukaro.toml` in this tree at commit c9d576d,
 with the package model and the code that the production trim picked at each corner (011, and 010 at
-ff_cold). All four blocks are simulated from their extraction: the LNA with M1's gate resistance
-estimate (`make gate-estimate`), the PTAT with its parallel fingers merged (`make ptat-merged`).
-The worst corner is named. The datasheet, `doc/datasheet.md`, is written from the same run.
+ff_cold). Every leaf is simulated from its extraction: the LNA with M1's gate resistance estimate
+and its fingers merged (`make gate-estimate`), the PTAT and the rail clamp with their fingers merged
+(`make ptat-merged`, `make clamp-merged`), and the pads with their diodes' series resistance
+(`make pad-rs`). The worst corner is named. The datasheet, `doc/datasheet.md`, is written from the
+same run. The column "before" is the run of the README's previous version (commit b887bbf), without
+the pads, the clamp and the power-down circuit, where 0.2 pF stand-ins sat at the RF pins.
 
-| row | limit | tt | worst | worst corner |
-|---|---|---|---|---|
-| S21 (dB) | at least 15 | 18.97 | 18.10 | ss_cold |
-| NF (dB) | at most 4.5 | 2.45 | 2.90 | ss_hot |
-| S11 (dB) | at most -8 | -26.0 | -15.6 | ff_cold |
-| least mu, 10 MHz to 10 GHz | at least 1 | 1.139 | 1.115 | ff_cold |
-| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.886 | 0.891 | ff_cold |
-| detector error at -35 dBm (dB) | at most 2 | 0.56 | 0.88 | ss_hot |
-| start-up after a 10 us ramp (us) | at most 2 | 1.34 | 1.34 | tt |
-| power, test mode off (mW) | at most 18 | 16.1 | | tt only |
-| model gain error (dB) | at most 0.5 | 0.004 | 0.034 | ff_cold |
-| IIP3 from the model (dBm), stretch | at least -20 | -13.3 | -17.0 | ss_cold |
-| S22 from the model (dB), stretch | at most -10 | -19.0 | -13.4 | ff_cold |
+| row | limit | tt | worst | worst corner | before: tt, worst |
+|---|---|---|---|---|---|
+| S21 (dB) | at least 15 | 19.05 | 18.05 | ss_cold | 18.97, 18.10 |
+| NF (dB) | at most 4.5 | 2.49 | 2.99 | ss_hot | 2.45, 2.90 |
+| S11 (dB) | at most -8 | -25.8 | -15.1 | ss_cold | -26.0, -15.6 |
+| least mu, 10 MHz to 10 GHz | at least 1 | 1.139 | 1.115 | ff_cold | 1.139, 1.115 |
+| NF spread, -40 to 85 C, 1.8 V (dB) | at most 1.2 | 0.898 | 0.912 | ss_hot | 0.886, 0.891 |
+| detector error at -35 dBm (dB) | at most 2 | 0.64 | 0.96 | ss_hot | 0.56, 0.88 |
+| start-up after a 10 us ramp (us) | at most 2 | 1.36 | 1.36 | tt | 1.34, 1.34 |
+| power, test mode off (mW) | at most 18 | 16.2 | | tt only | 16.1 |
+| model gain error (dB) | at most 0.5 | 0.070 | 0.111 | ss_hot | 0.004, 0.034 |
+| IIP3 from the model (dBm), stretch | at least -20 | -13.3 | -16.9 | ss_cold | -13.3, -17.0 |
+| S22 from the model (dB), stretch | at most -10 | -19.5 | -13.7 | ff_cold | -19.0, -13.4 |
+| model S21 (dB), project row | at least 15 | 18.98 | 17.96 | ss_cold | |
+| standby current, PD = 1 (uA), project row | at most 0.2 at tt | 0.014 | | tt only | new |
+| standby current at ff, 1.98 V, 85 C (uA), project row | at most 5 | | 0.30 | ff_cold at 85 C | new |
+| wake-up after PD falls (us), project row | at most 2 | 2.07 | 3.81 | ss_cold | new, missed |
+| ESD, RFIN at 1 kV HBM (V), project row | at most 5 | 4.42 | 4.49 | ss_cold | new |
+| ESD, TRIM0 at 2 kV HBM, core side (V), project row | at most 5 | 4.09 | 4.09 | tt | new |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with high
 resistors and capacitors, and ff_cold (1.98 V, -40 C) with low ones. In the same run the 30-sample
-mismatch rows at tt hold (S21 at least 18.2 dB, NF at most 2.56 dB, S11 at most -24.7 dB, detector
-error at most 0.58 dB, start-up at most 1.52 us; the spread at most 0.93 dB over 10 samples), and
-the model's own S21 is at least 18.07 dB. Power at tt is 18.0 mW at 1.98 V and 30.2 mW at 85 C and
-1.8 V, since the bias is PTAT (the datasheet's power table). Both planted circuit faults are caught
-(start-up injector to VSS, and Rp drawn in generic poly, which the model follows down to an S21 near
-0 dB). `signoff run signoff/bukaro_core.toml` passes DRC and LVS of the four leaves and their block
-rows on the extraction, and its layout fault is caught by LVS.
+mismatch rows at tt hold (S21 at least 18.5 dB, NF at most 2.53 dB, S11 at most -23.6 dB, detector
+error at most 0.66 dB, start-up at most 1.54 us; the spread at most 0.91 dB over 10 samples). The
+mismatch draws are new ones since the LNA's fingers were merged (`doc/layout.md`). The three planted
+circuit faults are caught (start-up injector to VSS, Rp drawn in generic poly, which the model
+follows down to an S21 near 0 dB, and PD's input inverter on VSS, which leaves the core running at
+PD = 1). `signoff run signoff/bukaro_core.toml` passes DRC and LVS of the nine leaves and their block
+rows on the extraction (the RF pad at most 450 fF, the clamp's gate during a 10 us ramp at most
+0.3 V), and its layout fault is caught by LVS.
 
-The long runs are recorded apart from CI: two-tone IIP3 on the transistors of -13.2 dBm at tt and
--17.1 dBm at worst (ss_cold), and the band from 354.2 to 462.5 MHz, in `doc/sweeps.md`; the
-crossings and the application conditions that they set (input DC block at most 120 pF, supply ramp
-of 10 us or more) in `doc/crossings.md`.
+The pads moved the locked rows a little: NF at tt rose by 0.03 dB, and the worst S11 moved from
+-15.6 dB at ff_cold to -15.1 dB at ss_cold. Lg and Ls were checked against the drawn pads and kept
+(`doc/pads.md`). The detector error also carries testmode's new time step (0.014 dB at most). Every
+locked row holds. The wake-up row misses its 2 us at tt, ss_hot and ss_cold and is listed in
+`signoff/pending` with its attempts (`doc/failure_wakeup_precharge.md`).
+
+The long runs are recorded apart from CI: two-tone IIP3 on the transistors and the band from 354.2
+to 462.5 MHz in `doc/sweeps.md`, and the crossings and the application conditions that they set
+(input DC block at most 120 pF, supply ramp of 10 us or more) in `doc/crossings.md`.
 
 | block | area (um^2) |
 |---|---|
@@ -66,24 +81,18 @@ of 10 us or more) in `doc/crossings.md`.
 | bukaro_buf | 2600 |
 | bukaro_det | 4640 |
 | bukaro_ptat | 117960 (80377 before the power-down circuit) |
+| bukaro_pad_rf | 5388 |
+| bukaro_pad_tank | 5704 |
+| bukaro_pad_io | 5859 |
+| bukaro_pad_atb | 5565 |
+| bukaro_clamp | 4472 |
 
-`.ci/run` took 2076 s (35 minutes) on the 8-core machine here, on a fresh clone of commit 6a39c44
-with an empty HOME, and both configurations ended SIGNOFF PASS with the figures above. That is over
-the 30-minute aim. The spec rows took 1558 s of it, most of that in the 34 testmode transients
-(four corners and 30 mismatch samples at `reltol=1e-5`), and the whole-front-end benches then
-simulated the LNA's extraction finger by finger. Later commits change documents, and the comment
-on the patched line of the model fault, which said 125 ohm and now names the slip. A second
-`.ci/run` took 2229 s.
-
-Since then the LNA's extraction is simulated with its fingers and MIM units merged
-(`doc/layout.md`), and testmode runs at `reltol=1e-4` with a 70 ps step cap
-(`doc/failure_det_reltol.md`). A testmode run takes about 75 s of ngspice instead of about 220 s, and
-the model bench about 80 s instead of 125 s. From the time of each bench's run and the number of
-runs that `signoff run` makes on 8 cores, we expect `.ci/run` to take about 19 to 25 minutes, but no
-whole run has been made since.
+CI_TIME_PARAGRAPH
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
-the NF spread aim of 0.6 dB, each with its three recorded attempts.
+the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, and the aims of
+start-up after a 1 us supply ramp and with a 1 nF input DC block, which no circuit has been tried for
+yet.
 
 ## Commands
 
@@ -102,7 +111,9 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Othe
 | `make layout` | draws every block of `layout/` in batch Magic into `build/layout/` |
 | `make gate-estimate` | extracts the LNA, adds M1's gate resistance estimate and merges its parallel fingers and MIM units, which the rows simulate |
 | `make ptat-merged` | extracts the PTAT and merges its parallel fingers, which the rows simulate |
-| `make extract` | DRC (Magic and KLayout), netgen LVS and capacitance extraction of the core through `signoff` |
+| `make pad-rs` | extracts the pad cells and gives their diodes the kit cards' series resistance, which the rows simulate |
+| `make clamp-merged` | extracts the rail clamp and merges its 600 fingers, which the rows simulate |
+| `make extract` | DRC (Magic and KLayout), netgen LVS and capacitance extraction of every leaf through `signoff` |
 | `make model` | fits the Verilog-A model at each corner, compiles it with OpenVAF and compares its gain (about 2 minutes a corner) |
 | `make trim-table` | rewrites `data/trim_thresholds.spice` from slope simulations |
 | `make detector-cal` | rewrites `data/detector_cal.spice` from the drawn detector alone at tt |
@@ -115,7 +126,8 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Othe
 CORNER takes tt, ss or ff (the configuration's tt, ss_hot and ff_cold corners) or a corner's name.
 These targets run one die (no mismatch samples). Block benches run alone with `signoff sim
 signoff/bukaro.toml BENCH --corner C`, for example `ptat_outputs`, `ptat_loop`, `ptat_sweep`,
-`headroom`, `det_tone` and `det_mux`.
+`headroom`, `det_tone`, `det_mux`, `standby`, `wakeup` and `esd`, and the pad and clamp benches with
+`signoff sim signoff/bukaro_core.toml pad_cap --corner C` and `clamp`.
 
 ## Tools and packages
 
@@ -130,12 +142,12 @@ signoff/bukaro.toml BENCH --corner C`, for example `ptat_outputs`, `ptat_loop`, 
 
 | folder | contents |
 |---|---|
-| `blocks/` | the top `bukaro` and the four leaves, hand-written SPICE |
-| `layout/` | one Magic Tcl script for each leaf, the shared drawing procedures, the gate resistance estimate, the finger merge and the picture script |
+| `blocks/` | the top `bukaro`, the four core leaves, the four pad cells and the rail clamp, hand-written SPICE |
+| `layout/` | one Magic Tcl script for each leaf, the shared drawing and pad procedures, the gate resistance estimate, the finger merge, the pad diodes' series resistance and the picture script |
 | `model/` | the Verilog-A model (`bukaro.va`) and its fit |
-| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts, the sweeps, crossings and datasheet generators |
+| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts (with the pad, clamp, ESD, standby and wake-up decks), the sweeps, crossings and datasheet generators |
 | `meas/` | raw-file reader, S-parameters and mu, noise figure and noise split, two-tone intercepts, worst corner, trim table, detector curve, signoff values |
 | `data/` | generated trim thresholds and detector curve, each naming its generator |
-| `signoff/` | `bukaro.toml` (every row of the macro), `bukaro_core.toml` (the drawn leaves alone, DRC, LVS), the copy of the locked limits, and `pending` |
+| `signoff/` | `bukaro.toml` (every row of the macro), `bukaro_core.toml` (the nine drawn leaves alone, DRC, LVS and their block rows), the copy of the locked limits, and `pending` |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes, `tests/faults/` for planted faults |
 | `doc/` | the datasheet, block notes, model, sweeps, layout, trim and crossings notes, the design review table, pictures and one note for each design failure |
