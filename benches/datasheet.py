@@ -376,9 +376,13 @@ def sweeps_section():
         for record in records:
             number = {key: float(value) for key, value in record.items() if key not in ("corner", "code")}
             bits = "".join(str(bit) for bit in trim.code_bits(int(record["code"])))
-            iip3.append(f"| {record['corner']} | {bits} | {number['iip3_iip3_dbm']:.1f} dBm | "
-                        f"{number['iip3_fundamental_slope']:.2f} and {number['iip3_im3_slope']:.2f} | "
-                        f"{number['iip3_gain_db']:.1f} dB |")
+            if np.isfinite(number["iip3_iip3_dbm"]):
+                iip3.append(f"| {record['corner']} | {bits} | {number['iip3_iip3_dbm']:.1f} dBm | "
+                            f"{number['iip3_fundamental_slope']:.2f} and {number['iip3_im3_slope']:.2f} | "
+                            f"{number['iip3_gain_db']:.1f} dB |")
+            else:
+                iip3.append(f"| {record['corner']} | {bits} | not measured, the two-tone run failed "
+                            f"(`doc/sweeps.md`) | | |")
             band.append(f"| {record['corner']} | {number['band_s21_min_db']:.1f} to {number['band_s21_max_db']:.1f} dB | "
                         f"{number['band_s11_max_db']:.1f} dB | {number['band_s22_max_db']:.1f} dB | "
                         f"{number['band_nf_min_db']:.2f} to {number['band_nf_max_db']:.2f} dB | {number['band_mu_min']:.3f} |")

@@ -10,11 +10,13 @@ each corner is measured with the code the tester would choose there. The benches
 
 `make sweeps` runs the two benches side by side, one corner after another, and takes about 20
 minutes. It writes `build/sweeps/summary.csv`, the band of each corner (`band_CORNER.csv`) and the
-power sweep of each corner (`iip3_levels_CORNER.csv`), and prints the summary below. The figures
-here come from one such run at commit d043a23, on the extraction written by `make layout
-gate-estimate ptat-merged`. An earlier run of the same benches ran alongside a whole `signoff run`
-and the crossings, and its iip3 run at tt passed the bench's 15-minute limit; it was run again
-alone, and the figures below are all from that second run.
+power sweep of each corner (`iip3_levels_CORNER.csv`), and prints the summary below.
+
+The figures here come from the run of `benches/sweeps.py` (the script behind `make sweeps`) at
+commit c9d576d, with the drawn pads, the rail clamp and the power-down circuit in the top, and every
+leaf on its extraction. It ran alongside a whole `signoff run` and the crossings. The tables of the
+earlier run, at commit d043a23 without the pads and with 0.2 pF stand-ins at the RF pins, are kept
+beside them for comparison.
 
 ## Two-tone IIP3
 
@@ -36,13 +38,31 @@ with the intercept of those free lines, so that a sweep whose slopes are off is 
 
 | corner | code | IIP3 (dBm) | IIP3, free lines (dBm) | fundamental slope | IM3 slope | fitted levels (dBm) | gain (dB) | OIP3 (dBm) |
 |---|---|---|---|---|---|---|---|---|
+| tt | 011 | -13.3 | -14.6 | 0.988 | 3.082 | -50 to -35 | 19.0 | 5.7 |
+| ss_hot | 011 | -10.1 | -12.4 | 0.994 | 3.144 | -50 to -35 | 18.8 | 8.7 |
+| ss_cold | 011 | failed | | | | | | |
+| ff_cold | 010 | failed | | | | | | |
+
+Extraction with the drawn pads, from `benches/sweeps.py` at c9d576d (`signoff sim
+signoff/bukaro.toml iip3 --corner C --samples 0`). IIP3 is the available power of one tone.
+
+At ss_cold and ff_cold the two-tone transient stopped with "timestep too small" about 32 ns into a
+level, at the internal node of the pw2nd diode in LSRC's pad (the node between the diode's series
+resistance and its junction), so those corners have no figure. The cause was not found in this
+run, and the IIP3 of the transistors at the two cold corners is not known with the pads in place
+(`doc/failure_iip3_pad_diode_timestep.md`). The model's IIP3 row still holds there (-16.9 dBm at
+ss_cold in `signoff run`).
+
+The earlier run, without the pads:
+
+| corner | code | IIP3 (dBm) | IIP3, free lines (dBm) | fundamental slope | IM3 slope | fitted levels (dBm) | gain (dB) | OIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|
 | tt | 011 | -13.2 | -14.3 | 0.989 | 3.063 | -50 to -35 | 18.9 | 5.7 |
 | ss_hot | 011 | -10.3 | -10.9 | 0.994 | 3.031 | -50 to -35 | 18.9 | 8.6 |
 | ss_cold | 011 | -17.1 | -18.0 | 0.988 | 3.055 | -50 to -40 | 18.0 | 1.0 |
 | ff_cold | 010 | -15.8 | -16.7 | 0.991 | 3.058 | -50 to -40 | 20.0 | 4.3 |
 
-Extraction, from `make sweeps` (`signoff sim signoff/bukaro.toml iip3 --corner C --samples 0`).
-IIP3 is the available power of one tone.
+The text and the level table below describe that earlier run.
 
 Every corner meets the plan's budgets of -18 dBm typical and -20 dBm worst. The typical corner,
 at -13.2 dBm, is 4.8 dB better than its budget. The worst corner is ss_cold, at -17.1 dBm (2.9 dB
@@ -78,6 +98,19 @@ A run takes about 5 minutes a corner.
 `benches/band.sp` sweeps both ports in 0.1 MHz steps over the band, runs .noise against port 1 at
 the same points, and adds an AC sweep of both ports from 10 MHz to 10 GHz at 100 points a decade
 for the plots and the stability check. `benches/band_post.py` prints the extremes over the band.
+
+With the drawn pads (`benches/sweeps.py` at c9d576d):
+
+| corner | code | S21 (dB) | S11 max (dB) | S22 max (dB) | NF (dB) | mu min, 10 MHz to 10 GHz |
+|---|---|---|---|---|---|---|
+| tt | 011 | 16.50 to 19.20 | -8.76 | -18.01 | 2.41 to 3.06 | 1.139 |
+| ss_hot | 011 | 14.97 to 19.63 | -6.83 | -16.13 | 2.78 to 3.86 | 1.129 |
+| ss_cold | 011 | 13.99 to 18.83 | -5.99 | -23.20 | 1.91 to 2.86 | 1.160 |
+| ff_cold | 010 | 19.05 to 20.23 | -7.61 | -12.92 | 1.87 to 2.18 | 1.115 |
+
+The pads' larger capacitance at RFIN narrows the input match: the worst S11 over the band rose by
+about 1 dB at ss_hot and ss_cold, and the least S21 fell by about 0.5 dB. At 401.635 MHz every row
+still holds. The earlier run, with 0.2 pF stand-ins:
 
 | corner | code | S21 (dB) | S11 max (dB) | S22 max (dB) | NF (dB) | mu min, 10 MHz to 10 GHz |
 |---|---|---|---|---|---|---|
