@@ -434,7 +434,8 @@ Bukaro is a 401.635 MHz low-noise amplifier hard macro on SKY130 at 1.8 V for a 
 data-collection receiver. An inductively degenerated cascode is biased by a PTAT current whose slope
 is trimmed by a 3-bit code, so its noise figure stays nearly flat from -40 to 85 C. A source follower
 drives the 50 ohm output, a self-cascode PTAT reference with start-up sets the bias, and an envelope
-detector reads the gain on an analog test bus.
+detector reads the gain on an analog test bus. Every pin has a drawn pad with ESD diodes, a rail
+clamp sits between VDD and VSS, and the PD pin powers the macro down.
 
 ![core layout](bukaro_core.png)
 
@@ -493,10 +494,12 @@ applies at tt and 27 C.
 ## Power-down
 
 PD = 1 holds the PTAT reference off and pulls every mirror's gate to VSS, so the supply carries
-leakage only. When PD falls, a one-shot from its edge recharges the input DC block through a switch
-from the LNA's mirror, and the bias settles without waiting on Rb. Standby current is read from VDD
+leakage only. When PD falls, a one-shot from its edge closes a switch from the LNA's mirror to RFIN,
+so the input DC block recharges faster than through Rb alone. Standby current is read from VDD
 after a supply ramp taken with PD high, and wake-up is counted from PD's falling edge until M1's
-current stays within 1 % of its final value, from the same signoff run.
+current stays within 1 % of its final value, from the same signoff run. Wake-up misses its 2 us at
+tt, ss_hot and ss_cold, because the PTAT's own recovery and the mirror's 100 uA into the DC block
+add up, and the row is listed as open in `signoff/pending`.
 
 {corner_table(figures, rows, POWER_DOWN_ROWS)}
 
