@@ -252,7 +252,8 @@ from its extraction, unless a line names another command.
      - The LNA's and the clamp's fingers and MIM units are merged as the PTAT's are
        (``doc/layout.md``), and testmode runs at ``reltol=1e-4`` with a 70 ps step cap
        (``doc/failure_det_reltol.md``). The detector error moves by at most 0.014 dB.
-     - the CI time that the README gives.
+     - ``.ci/run`` on a fresh clone of a6243a8: 1498 s, with the pads, ESD and power-down rows in
+       it and other runs sharing the machine; the whole-front-end rows took 716 s.
    * - G2
      - A 1 us supply ramp gives start-up 3.70 us after the ramp at ss_cold, and a 1 nF input DC
        block does not settle within 20 us, so the datasheet must ask for a 10 us ramp and a block of
@@ -260,7 +261,8 @@ from its extraction, unless a line names another command.
      - medium, application
      - Not fixed. The precharge fires on PD's falling edge only, and no supply detector fires it at
        power-up. The aims stand in ``signoff/pending``.
-     - ``make crossings`` (``doc/crossings.md``).
+     - ``make crossings`` (``doc/crossings.md``): 3.67 us after a 1 us ramp at ss_cold, and no
+       start-up within 20 us with a 1 nF block.
    * - E2
      - The kit's diode cards divide rs by the area, so a 2 kV rating on an RF pin needs about 0.8 pF
        of diodes. The kit's combined cards also give rs in ohm m^2 while the area is in um^2, so as
@@ -269,8 +271,9 @@ from its extraction, unless a line names another command.
      - RF pins are rated 1 kV with about 420 fF of pad and diodes, static pins 2 kV. Every pad diode
        carries rs at the cards' 600 and 981 ohm um^2 (``doc/failure_pad_diode_rs.md``). Lg and Ls
        were checked against the drawn pads and kept.
-     - esd_rfin and esd_trim at every corner; pad_rf_cap in the core configuration; the rf rows with
-       the drawn pads.
+     - esd_rfin at most 4.49 V (ss_cold) and esd_trim at most 4.09 V (tt) against 5 V; pad_rf_cap
+       421 fF at tt and 437 fF at ss_cold in the core configuration; NF 2.49 dB and S11 -25.8 dB at
+       tt with the drawn pads.
    * - E3
      - After a long power-down the input DC block is empty, and recharging it through Rb takes about
        2.3 us at tt.
@@ -278,7 +281,8 @@ from its extraction, unless a line names another command.
      - A one-shot from PD's falling edge closes a switch from the LNA's mirror diode to RFIN, and
        the PTAT's diodes po and pi2 are joined to pb while it recovers. The row is still missed at
        three corners (``doc/failure_wakeup_precharge.md``, with every attempt).
-     - wakeup at every corner, listed in ``signoff/pending``.
+     - wakeup at every corner: 2.07 us at tt, 3.14 at ss_hot, 3.81 at ss_cold and 1.55 at
+       ff_cold, listed in ``signoff/pending``.
    * - E6
      - A PD pull-down made as a mirror of the PTAT vanishes when PD turns the PTAT off, so an open PD
        pin that starts high would hold the macro off for good.
@@ -290,5 +294,5 @@ from its extraction, unless a line names another command.
        mirror, which M1 returns as microamps.
      - medium
      - PD pulls IB_LNA, IB_BUF, IB_CAS and IB_MIX to VSS, along with the PTAT's own nodes.
-     - standby at tt and standby_hot at ff, 1.98 V, 85 C; the planted fault that leaves the core
-       running at PD = 1 fails standby.
+     - standby 0.014 uA at tt and standby_hot 0.30 uA at ff, 1.98 V, 85 C; the planted fault that
+       leaves the core running at PD = 1 fails standby.
