@@ -73,7 +73,10 @@ locked row holds. The wake-up row misses its 2 us at tt, ss_hot and ss_cold and 
 
 The long runs are recorded apart from CI: two-tone IIP3 on the transistors and the band from 354.2
 to 462.5 MHz in `doc/sweeps.md`, and the crossings and the application conditions that they set
-(input DC block at most 120 pF, supply ramp of 10 us or more) in `doc/crossings.md`.
+(input DC block at most 120 pF, supply ramp of 10 us or more) in `doc/crossings.md`. With the pads
+in place the two-tone IIP3 is -13.3 dBm at tt and -10.1 dBm at ss_hot; at ss_cold and ff_cold the
+two-tone transient stops with "timestep too small" at a pad diode, so those corners have no figure
+and the item is listed in `signoff/pending` (`doc/failure_iip3_pad_diode_timestep.md`).
 
 | block | area (um^2) |
 |---|---|
@@ -100,9 +103,9 @@ changes took 2076 and 2229 s. Later commits change documents, the datasheet gene
 `signoff/pending`.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
-the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, and the aims of
+the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, the aims of
 start-up after a 1 us supply ramp and with a 1 nF input DC block, which no circuit has been tried for
-yet.
+yet, and the two-tone sweep at the cold corners.
 
 ## Commands
 
