@@ -252,8 +252,8 @@ from its extraction, unless a line names another command.
      - The LNA's and the clamp's fingers and MIM units are merged as the PTAT's are
        (``doc/layout.md``), and testmode runs at ``reltol=1e-4`` with a 70 ps step cap
        (``doc/failure_det_reltol.md``). The detector error moves by at most 0.014 dB.
-     - ``.ci/run`` on a fresh clone of a6243a8: 1498 s, with the pads, ESD and power-down rows in
-       it and other runs sharing the machine; the whole-front-end rows took 716 s.
+     - ``.ci/run`` on a fresh clone of 1815b87: 1339 s, with the pads, ESD and power-down rows in
+       it (1498 s for a6243a8 with other runs sharing the machine).
    * - G2
      - A 1 us supply ramp gives start-up 3.70 us after the ramp at ss_cold, and a 1 nF input DC
        block does not settle within 20 us, so the datasheet must ask for a 10 us ramp and a block of

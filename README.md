@@ -90,17 +90,17 @@ and the item is listed in `signoff/pending` (`doc/failure_iip3_pad_diode_timeste
 | bukaro_pad_atb | 5565 |
 | bukaro_clamp | 4472 |
 
-`.ci/run` took 1498 s (25 minutes) on the 8-core machine here, on a fresh clone of commit a6243a8
-with an empty HOME, while `make sweeps`, the crossings and the Touchstone runs shared the machine.
-It ran the README's main command first (`make sim CORNER=ss VDD=1.62 TEMP=85`, which built the
-extraction and the model by itself and printed S21 18.9 dB, NF 3.0 dB, S11 -18.8 dB), then pytest
-(174 pass), `signoff run signoff/bukaro.toml`, which ended SIGNOFF OPEN with the wake-up row as its
-one open item, and `signoff run signoff/bukaro_core.toml`, which ended SIGNOFF PASS. The lock check
-reads N/A there, since a clone under /tmp has no specification beside it. The whole-front-end rows
-took 716 s of it. The LNA's and the clamp's fingers are now merged (`doc/layout.md`), and testmode
-runs at `reltol=1e-4` with a 70 ps step cap (`doc/failure_det_reltol.md`); the two runs before those
-changes took 2076 and 2229 s. Later commits change documents, the datasheet generator and
-`signoff/pending`.
+`.ci/run` took 1339 s (22 minutes) on the 8-core machine here, on a fresh clone of commit 1815b87
+with an empty HOME and nothing else running. It ran the README's main command first (`make sim
+CORNER=ss VDD=1.62 TEMP=85`, which built the extraction and the model by itself and printed S21
+18.9 dB, NF 3.0 dB, S11 -18.8 dB), then pytest (174 pass), `signoff run signoff/bukaro.toml`, which
+ended SIGNOFF OPEN with the wake-up row as its one open item, and `signoff run
+signoff/bukaro_core.toml`, which ended SIGNOFF PASS. The lock check reads N/A there, since a clone
+under /tmp has no specification beside it. An earlier run of commit a6243a8 took 1498 s while the
+sweeps and crossings shared the machine, and its whole-front-end rows took 716 s. The LNA's and the
+clamp's fingers are now merged (`doc/layout.md`), and testmode runs at `reltol=1e-4` with a 70 ps
+step cap (`doc/failure_det_reltol.md`); the two runs before those changes took 2076 and 2229 s.
+Later commits change documents only.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, the aims of
