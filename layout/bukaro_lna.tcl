@@ -3,35 +3,6 @@
 source [file join [file dirname [info script]] lib draw.tcl]
 open_block bukaro_lna
 
-# Generated with min_allc 0, every finger has a poly contact at both ends, too close to its
-# neighbours' for the spacing rules, so each row of them is filled into one bar.
-proc gate_row {x_first x_last y} {
-    rect poly [expr {$x_first - 0.165}] [expr {$y - 0.165}] [expr {$x_last + 0.165}] [expr {$y + 0.165}]
-    rect li [expr {$x_first - 0.165}] [expr {$y - 0.085}] [expr {$x_last + 0.165}] [expr {$y + 0.085}]
-    rect m1 [expr {$x_first - 0.145}] [expr {$y - 0.115}] [expr {$x_last + 0.145}] [expr {$y + 0.115}]
-}
-
-# li-to-metal1 contacts on a vertical side of a guard ring
-proc ring_tie {x y0 y1} {
-    rect mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    rect m1 [expr {$x - 0.115}] [expr {$y0 - 0.06}] [expr {$x + 0.115}] [expr {$y1 + 0.06}]
-}
-
-# stacked vias over an area, from metal1 up to metal4
-proc stack {x0 y0 x1 y1 {from 1} {to 4}} {
-    set layers {m1 m2 m3 m4 m5}
-    set cuts {via1 via2 via3 via4}
-    for {set level $from} {$level < $to} {incr level} {
-        rect [lindex $layers [expr {$level - 1}]] $x0 $y0 $x1 $y1
-        rect [lindex $cuts [expr {$level - 1}]] [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] \
-            [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-    }
-    rect [lindex $layers [expr {$to - 1}]] $x0 $y0 $x1 $y1
-    if {$to == 5} {
-        rect m5 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    }
-}
-
 # ---------------------------------------------------------------- input pair
 
 # M1 under M2 at the same finger pitch, so drain1 is a set of straight metal2 straps between

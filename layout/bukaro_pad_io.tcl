@@ -34,24 +34,18 @@ set res_pad_in 0.975
 set res_pad_out 3.02
 ring_loop $column_x $res_y 1.99 3.645
 
+diode_rings up $up_x $diode_y $pad_w
+diode_rings down $down_x $diode_y $pad_w
 set up_well [well_ring $pad_w]
-set up_outer [outer_ring $pad_w]
-set down_ring [well_ring $pad_w]
-ring_loop $up_x $diode_y $up_well $up_well
-ring_loop $up_x $diode_y $up_outer $up_outer
-ring_loop $down_x $diode_y $down_ring $down_ring
+diode_rings up $column_x $core_up_y $core_w
+diode_rings down $column_x $core_down_y $core_w
 set core_well [well_ring $core_w]
 set core_outer [outer_ring $core_w]
-ring_loop $column_x $core_up_y $core_well $core_well
-ring_loop $column_x $core_up_y $core_outer $core_outer
-ring_loop $column_x $core_down_y $core_well $core_well
 
 # PAD: via stacks over the pad diodes, metal5 from the pad down to them, metal2 to the resistor
 set pad_stack [expr {$pad_w / 2.0 - 0.5}]
-foreach x [list $up_x $down_x] {
-    stack [expr {$x - $pad_stack}] [expr {$diode_y - $pad_stack}] [expr {$x + $pad_stack}] [expr {$diode_y + $pad_stack}]
-    rect m5 [expr {$x - $pad_stack - 0.2}] $diode_y [expr {$x + $pad_stack + 0.2}] $pad_y
-}
+pad_drop $up_x $diode_y $pad_stack $pad_y
+pad_drop $down_x $diode_y $pad_stack $pad_y
 set res_top [expr {$res_y + $res_pad_in}]
 stack [expr {$column_x - 1.2}] [expr {$res_top + 0.2}] [expr {$column_x + 1.2}] [expr {$res_y + $res_pad_out - 0.2}] 1 2
 rect m2 [expr {$up_x + $pad_stack - 0.5}] [expr {$res_top + 0.2}] [expr {$column_x + 1.2}] [expr {$res_y + $res_pad_out - 0.2}]
@@ -79,19 +73,18 @@ rect m2 $core_east [expr {$core_up_y - 1.56}] $bus_east [expr {$core_up_y + 1.56
 rect m2 [expr {$bus_east - 1.0}] 0.0 $bus_east [expr {$core_up_y + 1.56}]
 
 # VSS: the pad diodes' and resistor's rings up to the shield, the core diodes' rings east to XDdown's
-set shield_y [expr {$pad_y - 1.0}]
-rect m1 [expr {$up_x - 3.0}] [expr {$diode_y + $up_outer - 0.115}] [expr {$up_x + 3.0}] [expr {$shield_y + 0.5}]
-rect m1 [expr {$down_x - 3.0}] [expr {$diode_y + $down_ring - 0.115}] [expr {$down_x + 3.0}] [expr {$shield_y + 0.5}]
-rect m1 [expr {$column_x - 1.0}] [expr {$res_y + 3.645 - 0.115}] [expr {$column_x + 1.0}] [expr {$shield_y + 0.5}]
-set down_west [expr {$down_x - $down_ring}]
+shield_tie $up_x $diode_y [outer_ring $pad_w] $pad_y
+shield_tie $down_x $diode_y [well_ring $pad_w] $pad_y
+rect m1 [expr {$column_x - 1.0}] [expr {$res_y + 3.645 - 0.115}] [expr {$column_x + 1.0}] [expr {$pad_y - 0.5}]
+set down_west [expr {$down_x - [well_ring $pad_w]}]
 rect m1 [expr {$column_x + $core_outer - 0.115}] [expr {$core_up_y - 0.5}] $down_west [expr {$core_up_y + 0.5}]
 rect m1 [expr {$column_x + $core_well - 0.115}] [expr {$core_down_y - 0.5}] $down_west [expr {$core_down_y + 0.5}]
 
 # ---------------------------------------------------------------- label
 
-pin PAD m5 $pad_x $pad_y [expr {$pad_x + 60.0}] [expr {$pad_y + 60.0}]
+pad_pin $pad_x $pad_y
 pin VDD m2 0.0 0.0 0.6 $bus_top
-pin VSS m1 [expr {$pad_x - 1.0}] [expr {$pad_y + 25.0}] [expr {$pad_x - 0.4}] [expr {$pad_y + 35.0}]
+shield_pin $pad_x $pad_y
 pin CORE m3 [expr {$column_x - 0.5}] 0.0 [expr {$column_x + 0.5}] 0.6
 
 close_block bukaro_pad_io build/layout

@@ -20,38 +20,29 @@ bond_pad $pad_x $pad_y
 
 # ---------------------------------------------------------------- wire
 
-set up_well [well_ring $up_w]
-set up_outer [outer_ring $up_w]
-set down_ring [well_ring $down_w]
-ring_loop $up_x $diode_y $up_well $up_well
-ring_loop $up_x $diode_y $up_outer $up_outer
-ring_loop $down_x $diode_y $down_ring $down_ring
+diode_rings up $up_x $diode_y $up_w
+diode_rings down $down_x $diode_y $down_w
 
 # PAD: via stacks over both diodes, metal5 from the pad down to them
 # The stacks and metal5 are kept narrow, well inside the rings, since their fringe to the rings
 # counts in the pad's capacitance.
-set up_stack 3.0
-set down_stack 3.0
-stack [expr {$up_x - $up_stack}] [expr {$diode_y - $up_stack}] [expr {$up_x + $up_stack}] [expr {$diode_y + $up_stack}]
-stack [expr {$down_x - $down_stack}] [expr {$diode_y - $down_stack}] [expr {$down_x + $down_stack}] [expr {$diode_y + $down_stack}]
-rect m5 [expr {$up_x - $up_stack - 0.2}] $diode_y [expr {$up_x + $up_stack + 0.2}] $pad_y
-rect m5 [expr {$down_x - $down_stack - 0.2}] $diode_y [expr {$down_x + $down_stack + 0.2}] $pad_y
+pad_drop $up_x $diode_y 3.0 $pad_y
+pad_drop $down_x $diode_y 3.0 $pad_y
 
 # VSS: both substrate rings up to the shield
-set shield_y [expr {$pad_y - 1.0}]
-rect m1 [expr {$up_x - 3.0}] [expr {$diode_y + $up_outer - 0.115}] [expr {$up_x + 3.0}] [expr {$shield_y + 0.5}]
-rect m1 [expr {$down_x - 3.0}] [expr {$diode_y + $down_ring - 0.115}] [expr {$down_x + 3.0}] [expr {$shield_y + 0.5}]
+shield_tie $up_x $diode_y [outer_ring $up_w] $pad_y
+shield_tie $down_x $diode_y [well_ring $down_w] $pad_y
 
 # VDD: the n-well ring's west side out to the cell's edge in metal2
-set vdd_x [expr {$up_x - $up_well}]
+set vdd_x [expr {$up_x - [well_ring $up_w]}]
 ring_via_v $vdd_x [expr {$diode_y - 5.0}] [expr {$diode_y + 5.0}]
 rect m2 0.0 [expr {$diode_y - 5.06}] $vdd_x [expr {$diode_y + 5.06}]
 
 # ---------------------------------------------------------------- label
 
-pin PAD m5 $pad_x $pad_y [expr {$pad_x + 60.0}] [expr {$pad_y + 60.0}]
+pad_pin $pad_x $pad_y
 pin VDD m2 0.0 [expr {$diode_y - 5.06}] 0.6 [expr {$diode_y + 5.06}]
-pin VSS m1 [expr {$pad_x - 1.0}] [expr {$pad_y + 25.0}] [expr {$pad_x - 0.4}] [expr {$pad_y + 35.0}]
+shield_pin $pad_x $pad_y
 
 close_block bukaro_pad_rf build/layout
 quit -noprompt

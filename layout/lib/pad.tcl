@@ -20,21 +20,6 @@ proc ring_loop {x y half_x half_y {width 0.23}} {
     }
 }
 
-# stacked vias over an area, from metal FROM up to metal TO
-proc stack {x0 y0 x1 y1 {from 1} {to 5}} {
-    set layers {m1 m2 m3 m4 m5}
-    set cuts {via1 via2 via3 via4}
-    for {set level $from} {$level < $to} {incr level} {
-        rect [lindex $layers [expr {$level - 1}]] $x0 $y0 $x1 $y1
-        rect [lindex $cuts [expr {$level - 1}]] [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] \
-            [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-    }
-    rect [lindex $layers [expr {$to - 1}]] $x0 $y0 $x1 $y1
-    if {$to == 5} {
-        rect m5 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    }
-}
-
 # A row of via1 cuts along a vertical metal1 ring side, with metal2 over them
 proc ring_via_v {x y0 y1} {
     rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
@@ -54,4 +39,35 @@ proc bond_pad {x0 y0} {
     rect m5 $x0 $y0 [expr {$x0 + 60.0}] [expr {$y0 + 60.0}]
     rect glass [expr {$x0 + 3.0}] [expr {$y0 + 3.0}] [expr {$x0 + 57.0}] [expr {$y0 + 57.0}]
     rect m1 [expr {$x0 - 1.0}] [expr {$y0 - 1.0}] [expr {$x0 + 61.0}] [expr {$y0 + 61.0}]
+}
+
+# Rings of a square pad diode of side w at (x, y): a pd2nw diode ("up") has its n-well tap and a
+# substrate ring, a pw2nd diode ("down") its substrate ring only
+proc diode_rings {kind x y w} {
+    set well [well_ring $w]
+    ring_loop $x $y $well $well
+    if {$kind eq "up"} {
+        set outer [outer_ring $w]
+        ring_loop $x $y $outer $outer
+    }
+}
+
+# via stack of half side HALF over a diode at (x, y), with metal5 from it up to the pad at pad_y
+proc pad_drop {x y half pad_y} {
+    stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 1 5
+    rect m5 [expr {$x - $half - 0.2}] $y [expr {$x + $half + 0.2}] $pad_y
+}
+
+# metal1 from the north side of a diode's outermost ring (RING off its centre) up to the shield
+proc shield_tie {x y ring pad_y} {
+    rect m1 [expr {$x - 3.0}] [expr {$y + $ring - 0.115}] [expr {$x + 3.0}] [expr {$pad_y - 0.5}]
+}
+
+# PAD over the whole bond pad, and VSS on the shield's west edge
+proc pad_pin {pad_x pad_y} {
+    pin PAD m5 $pad_x $pad_y [expr {$pad_x + 60.0}] [expr {$pad_y + 60.0}]
+}
+
+proc shield_pin {pad_x pad_y} {
+    pin VSS m1 [expr {$pad_x - 1.0}] [expr {$pad_y + 25.0}] [expr {$pad_x - 0.4}] [expr {$pad_y + 35.0}]
 }
