@@ -27,6 +27,15 @@ alterparam tone_on = 1
 foreach level -50 -45 -40 -35 -30 -25 -20
   alterparam pin_dbm = $level
   reset
+
+  * ngspice 45 starts a diode's forward sidewall charge (above fc*php) from the bottom junction's
+  * constant, a 0.8 fC step at 0.1 V forward in the pw2nd card, where no transient step can land.
+  * LSRC's diode reaches it at -20 dBm at the cold corners, so we move its sidewall branch point out
+  * of reach. The card's mjsw of 0.0009 keeps the capacitance within 0.003 % of the card's.
+  * The name is the extraction's (make pad-rs), since signoff fails a run on ngspice's error for a
+  * model that is absent, and a --schematic run would name it xddown.
+  altermod xdut.xpad_lsrc.x1:ndiode php=4
+
   tran 62.25p 1.3u 0.29u 62.25p
   set level_file = "iip3_{$level}.raw"
   write $level_file v(p2) v(src1)
