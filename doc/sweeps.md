@@ -40,18 +40,21 @@ with the intercept of those free lines, so that a sweep whose slopes are off is 
 |---|---|---|---|---|---|---|---|---|
 | tt | 011 | -13.3 | -14.6 | 0.988 | 3.082 | -50 to -35 | 19.0 | 5.7 |
 | ss_hot | 011 | -10.1 | -12.4 | 0.994 | 3.144 | -50 to -35 | 18.8 | 8.7 |
-| ss_cold | 011 | failed | | | | | | |
-| ff_cold | 010 | failed | | | | | | |
+| ss_cold | 011 | -17.0 | -18.1 | 0.988 | 3.065 | -50 to -40 | 17.95 | 0.9 |
+| ff_cold | 010 | -15.9 | -16.9 | 0.991 | 3.063 | -50 to -40 | 20.18 | 4.3 |
 
-Extraction with the drawn pads, from `benches/sweeps.py` at c9d576d (`signoff sim
-signoff/bukaro.toml iip3 --corner C --samples 0`). IIP3 is the available power of one tone.
+Extraction with the drawn pads. The tt and ss_hot rows come from `benches/sweeps.py` at c9d576d,
+and the cold rows from commit c81827a (`signoff sim signoff/bukaro.toml iip3 --corner ss_cold
+--samples 0`, and the ff_cold run folder of `make sweeps` posted with `benches/iip3_post.py`).
+IIP3 is the available power of one tone.
 
-At ss_cold and ff_cold the two-tone transient stopped with "timestep too small" about 32 ns into a
-level, at the internal node of the pw2nd diode in LSRC's pad (the node between the diode's series
-resistance and its junction), so those corners have no figure. The cause was not found in this
-run, and the IIP3 of the transistors at the two cold corners is not known with the pads in place
-(`doc/failure_iip3_pad_diode_timestep.md`). The model's IIP3 row still holds there (-16.9 dBm at
-ss_cold in `signoff run`).
+At ss_cold and ff_cold the two-tone transient used to stop with "timestep too small" in the
+-20 dBm level, at LSRC's pw2nd pad diode. ngspice 45 puts a charge step of about 0.8 fC into that
+diode at 0.1 V forward, which LSRC swings past at the cold corners only. The deck now moves the
+diode's sidewall branch point out of reach, which changes its capacitance by less than 0.003 %
+(`doc/failure_iip3_pad_diode_timestep.md`). The tt figure is unchanged with it (-13.276 dBm). The
+cold corners lie within 0.1 dB of the run without the pads, and ss_cold stays the worst corner at
+-17.0 dBm, 3.0 dB above the -20 dBm budget.
 
 The earlier run, without the pads:
 
