@@ -64,7 +64,7 @@ takes elsewhere. Figures, all from the extraction:
 | corner | before (dBm) | after (dBm) | command after | time after |
 |---|---|---|---|---|
 | tt | -13.276 | -13.276 | the run deck of tt with the `altermod` line, in plain ngspice, posted with `benches/iip3_post.py` | 346 s |
-| ss_hot | -10.115 | not rerun | | |
+| ss_hot | -10.115 | -10.115 | as at tt | 340 s |
 | ss_cold | stopped | -17.026 | `signoff sim signoff/bukaro.toml iip3 --corner ss_cold --samples 0` | 395 s |
 | ff_cold | stopped | -15.894 | `make sweeps`, its run folder posted with `benches/iip3_post.py` | 424 s |
 

@@ -52,7 +52,7 @@ At ss_cold and ff_cold the two-tone transient used to stop with "timestep too sm
 -20 dBm level, at LSRC's pw2nd pad diode. ngspice 45 puts a charge step of about 0.8 fC into that
 diode at 0.1 V forward, which LSRC swings past at the cold corners only. The deck now moves the
 diode's sidewall branch point out of reach, which changes its capacitance by less than 0.003 %
-(`doc/failure_iip3_pad_diode_timestep.md`). The tt figure is unchanged with it (-13.276 dBm). The
+(`doc/failure_iip3_pad_diode_timestep.md`). The tt and ss_hot figures are unchanged with it (-13.276 and -10.115 dBm). The
 cold corners lie within 0.1 dB of the run without the pads, and ss_cold stays the worst corner at
 -17.0 dBm, 3.0 dB above the -20 dBm budget.
 
