@@ -2,8 +2,6 @@
 import re
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 PW2ND = "sky130_fd_pr__diode_pw2nd_05v5"
 
@@ -29,7 +27,6 @@ def test_lsrc_has_the_rf_pad():
 
 def test_extracted_diode_is_altered():
     path = ROOT / "build" / "extracted" / "bukaro_pad_rf_rs.spice"
-    if not path.exists():
-        pytest.skip("make pad-rs has not written the pads' extraction")
+    assert path.exists(), "make pad-rs has not written the pads' extraction"
     diodes = pw2nd_diodes(path)
     assert diodes and diodes <= altered_diodes()
