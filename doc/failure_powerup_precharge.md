@@ -19,7 +19,7 @@ nothing here was drawn or extracted.
 
 ## What failed
 
-Start-up after a 1 us ramp now meets 2 us at every corner. Start-up at ss_cold with a 1 nF input DC
+On the schematic, attempt 8 meets 2 us after a 1 us ramp at every corner. Start-up at ss_cold with a 1 nF input DC
 block does not, although it now settles within the run:
 
 | figure (us) | tt | ss_hot | ss_cold | ff_cold |
