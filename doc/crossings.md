@@ -67,9 +67,10 @@ has arrived. The supply must therefore ramp in 10 us or more. Ramps between 1 an
 ## Fast ramps and large DC blocks
 
 Start-up within 2 us after a 1 us ramp at every corner, and with a 1 nF input DC block at ss_cold,
-is an aim that no circuit has been tried for yet, and both stand in `signoff/pending`. The
-precharge that PD's falling edge fires (`doc/ptat.md`) is not fired at power-up: with its delay
-capacitor on VSS it did fire during a power-up ramp, and start-up at ss_cold after the 10 us ramp
-went from 0.67 to 1.40 us, so the capacitor was moved to VDD (`doc/failure_wakeup_precharge.md`).
-A power-up precharge would need a supply detector to fire it once the supply has arrived, and, for
-a 1 nF block, more charge current than the mirror's 100 uA.
+are aims that the drawn circuit misses, and both stand in `signoff/pending`. Eight attempts on the
+schematic are recorded in `doc/failure_powerup_precharge.md`. The best one adds a supply detector
+that fires the precharge one-shot once at power-up, sinks that hold po, pq and pi2 below their bias
+during the ramp, and an OTA that drives RFIN to IB_LNA while the pulse is high. On the schematic it
+gave 1.05 to 1.70 us after a 1 us ramp at the four corners, and 14.2 us with a 1 nF block at
+ss_cold (7.7 us with a wider input pair). It is not drawn, and it still has to be merged with the
+wake-up circuit, which changes the same one-shot and RFIN path.
