@@ -259,10 +259,13 @@ from its extraction, unless a line names another command.
        block does not settle within 20 us, so the datasheet must ask for a 10 us ramp and a block of
        120 pF or less.
      - medium, application
-     - Not fixed. The precharge fires on PD's falling edge only, and no supply detector fires it at
-       power-up. The aims stand in ``signoff/pending``.
+     - Not fixed in the blocks. Eight schematic attempts (``doc/failure_powerup_precharge.md``)
+       added a supply detector that fires the one-shot at power-up and an OTA that drives RFIN. The
+       best met the 1 us ramp on the schematic and is not drawn; none settled a 1 nF block within
+       2 us. The aims stand in ``signoff/pending``.
      - ``make crossings`` (``doc/crossings.md``): 3.67 us after a 1 us ramp at ss_cold, and no
-       start-up within 20 us with a 1 nF block.
+       start-up within 20 us with a 1 nF block. Schematic, best attempt: 1.05 to 1.70 us after a
+       1 us ramp, 7.7 us with 1 nF at ss_cold.
    * - E2
      - The kit's diode cards divide rs by the area, so a 2 kV rating on an RF pin needs about 0.8 pF
        of diodes. The kit's combined cards also give rs in ohm m^2 while the area is in um^2, so as
@@ -280,9 +283,11 @@ from its extraction, unless a line names another command.
      - high
      - A one-shot from PD's falling edge closes a switch from the LNA's mirror diode to RFIN, and
        the PTAT's diodes po and pi2 are joined to pb while it recovers. The row is still missed at
-       three corners (``doc/failure_wakeup_precharge.md``, with every attempt).
+       three corners (``doc/failure_wakeup_precharge.md``, with every attempt). A drawn candidate
+       with an amplifier on RFIN (``doc/wakeup_amplifier.patch``) is not merged.
      - wakeup at every corner: 2.07 us at tt, 3.14 at ss_hot, 3.81 at ss_cold and 1.55 at
-       ff_cold, listed in ``signoff/pending``.
+       ff_cold, listed in ``signoff/pending``. The candidate's extraction: 1.62, 2.14, 2.51 and
+       1.01 us.
    * - E6
      - A PD pull-down made as a mirror of the PTAT vanishes when PD turns the PTAT off, so an open PD
        pin that starts high would hold the macro off for good.

@@ -69,14 +69,18 @@ The pads moved the locked rows a little: NF at tt rose by 0.03 dB, and the worst
 -15.6 dB at ff_cold to -15.1 dB at ss_cold. Lg and Ls were checked against the drawn pads and kept
 (`doc/pads.md`). The detector error also carries testmode's new time step (0.014 dB at most). Every
 locked row holds. The wake-up row misses its 2 us at tt, ss_hot and ss_cold and is listed in
-`signoff/pending` with its attempts (`doc/failure_wakeup_precharge.md`).
+`signoff/pending` with its attempts (`doc/failure_wakeup_precharge.md`). The nearest candidate, a
+precharge amplifier on RFIN with a faster po, is drawn and kept as `doc/wakeup_amplifier.patch`. On
+its extraction it gave 1.62, 2.14, 2.51 and 1.01 us (tt, ss_hot, ss_cold, ff_cold), so it is not in
+the blocks yet.
 
 The long runs are recorded apart from CI: two-tone IIP3 on the transistors and the band from 354.2
 to 462.5 MHz in `doc/sweeps.md`, and the crossings and the application conditions that they set
 (input DC block at most 120 pF, supply ramp of 10 us or more) in `doc/crossings.md`. With the pads
-in place the two-tone IIP3 is -13.3 dBm at tt and -10.1 dBm at ss_hot; at ss_cold and ff_cold the
-two-tone transient stops with "timestep too small" at a pad diode, so those corners have no figure
-and the item is listed in `signoff/pending` (`doc/failure_iip3_pad_diode_timestep.md`).
+in place the two-tone IIP3 is -13.3 dBm at tt, -10.1 dBm at ss_hot, -17.0 dBm at ss_cold and
+-15.9 dBm at ff_cold (`make sweeps` at commit 92b52ae, extraction). The cold corners needed the
+iip3 deck to move the sidewall branch of LSRC's pw2nd diode out of reach of a charge step in
+ngspice's diode model (`doc/failure_iip3_pad_diode_timestep.md`).
 
 | block | area (um^2) |
 |---|---|
@@ -103,9 +107,11 @@ step cap (`doc/failure_det_reltol.md`); the two runs before those changes took 2
 Later commits change documents only.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
-the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, the aims of
-start-up after a 1 us supply ramp and with a 1 nF input DC block, which no circuit has been tried for
-yet, and the two-tone sweep at the cold corners.
+the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, and the aims
+of start-up after a 1 us supply ramp and with a 1 nF input DC block. For those two, eight attempts
+on the schematic are recorded in `doc/failure_powerup_precharge.md`. The best met the 1 us ramp at
+every corner on the schematic (1.70 us at worst) but is not drawn, and no attempt brought the 1 nF
+block within 2 us (7.7 us at best).
 
 ## Commands
 

@@ -52,6 +52,12 @@ Every figure is from the wakeup bench at the corner named, on the schematic (sch
 | a pulled-down pq or po, 5 to 40 fingers of nc until early (sch) | 1.99 to 2.89 | 1.01 to 3.14 |
 | po stiffened during the pulse by a switched copy of its diode and of its sink, 10 or 30 fingers, no cascode on the sink (sch) | 3.10 to 3.60 | 2.76 to 3.11 |
 | best amplifier attempt without the join of pi2 to pb (sch) | 2.44 | 3.65 |
+| po's diode at 40 uA, joins removed, three cascode stacks on 30 uA, precharge switch from IB_LNA (sch) | 1.51 | 3.64 |
+| plus a pMOS-pair amplifier driving a pull-up into RFIN, switch kept (sch) | 1.80 | 4.10 |
+| the same without the switch, PRECHARGE from po ready, pq held until then (sch) | 2.83 | 1.26 |
+| two-stage amplifier (pMOS pair, pull-up mirrored from a pMOS diode) with a sink on RFIN mirrored from the first stage's load (sch) | 1.10 | 1.69 |
+| the same drawn (ext) | 2.69 | 2.93 |
+| PRECHARGE's bus line moved beside the code pins, po's gate lane away from pulse_n, two fingers in the ready detector (ext) | 1.62 | 2.51 |
 
 Joining pq to pb upset the core, because the DAC's sinks then pull on pb. The boost charged RFIN in
 under a microsecond at tt but overshot to 1.02 V at ss_cold, and the diode did not bring it back
@@ -95,9 +101,54 @@ The sweep around it shows little margin. Tail lengths of 2, 4 and 8 um, referenc
 - At tt the pull-up still holds RFIN 1.5 mV above IB_LNA and the replica holds IB_CAS 7 mV high
   until the pulse ends at 1.9 us, so M1's current is 2 % high until then.
 
+The last attempts change the approach. po's diode runs at 40 uA (four times, at 1 uA a finger) with
+no join to pb, so its own tail is four times as fast and the core is no longer loaded by every output's
+gate. The cascode gate stack is three stacks on 30 uA. PRECHARGE starts once po carries half its
+current, and pq is held at VDD until then. In the LNA a pMOS pair drives a second stage whose pMOS
+diode is mirrored 1:8 by the pull-up into RFIN, and a sink on RFIN mirrors the first stage's load,
+so at balance the pull-up carries exactly the sink's current and RFIN stays within a millivolt of
+IB_LNA for the whole pulse. On the schematic this met the row at every corner (`signoff sim
+signoff/bukaro.toml wakeup --corner C --samples 0 --schematic`):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| wake-up, schematic (us) | 1.11 | 1.19 | 1.67 | 0.75 |
+| wake-up, extraction (us) | 1.62 | 2.14 | 2.51 | 1.01 |
+
+On the schematic standby was 0.013 uA at tt and standby_hot 0.31 uA, start-up 1.15, 0.98, 0.69 and
+0.49 us (tt, ss_hot, ss_cold, ff_cold), and rf at tt gave NF 2.389 dB against 2.388 dB before, S21
+19.25 dB and S11 -18.9 dB. Power at tt rose from 16.17 to 16.26 mW. The PTAT grew from 117960 to
+138520 um^2 and the LNA from 35511 to 35551 um^2.
+
+This circuit is drawn, but it is not in the blocks. It is kept as `doc/wakeup_amplifier.patch`
+(blocks, layout scripts, the power-down fault's new context, the LNA block bench's 30 uA cascode
+bias and the notes that describe it), which applies with `git apply` to commit e89ef7e. A whole
+`signoff run` of both configurations on that tree (commits 3e6ed85 and 70921c7) gave:
+
+- `bukaro_core`: DRC and LVS clean on all nine leaves, the fault caught. lna_gain failed at 13.1 dB
+  until the block bench fed the three stacks 30 uA instead of 10 (25.56 dB at tt after it).
+- `bukaro`: 23 of 26 rows met and the three faults caught. wakeup gave 1.62, 2.14, 2.51 and 1.01 us
+  (tt, ss_hot, ss_cold, ff_cold). Standby was 0.014 uA, standby_hot 0.32 uA, start-up at most
+  1.38 us (1.58 us over 30 mismatch samples at tt) and power 16.25 mW. The worst NF rose from 2.99
+  to 3.01 dB (ss_hot) and the worst S11 from -15.1 to -14.5 dB (ss_cold).
+- esd_rfin and esd_trim gave no value at ss_cold: the transient stopped with "timestep too small" at
+  the internal node of TRIM1's core-side pw2nd diode. That is ngspice's charge step in the pw2nd
+  card's sidewall branch (`doc/failure_iip3_pad_diode_timestep.md`), which the new circuit's time
+  steps now happen to cross. The same bench runs through with the committed blocks.
+
+So the circuit stays out of the blocks for three reasons: the row still misses at two corners on
+the extraction, the ESD bench needs the sidewall change that the iip3 deck makes, applied to every
+pw2nd diode, before it can judge the circuit, and the worst NF and S11 moved the wrong way by a
+little. The ready signal fires later than on the schematic, because ready_in charges its wiring
+from half a microamp, so the amplifier starts with RFIN far below IB_LNA and the pull-up overshoots
+by about 40 mV at ss_cold. RFIN then comes back only on the sink's 20 uA. The end of the pulse also
+kicked pb by about 1 mV through PRECHARGE's bus line beside pb, which the last layout moved.
+
 ## Fix
 
-None in this cut, so the row stays failing. The amplifier and the IB_CAS precharge take care of
-the two large capacitors, so a fix now needs the PTAT's po and pq back within about 1 % of their
-current in a microsecond at ss_hot, and a pulse that ends once RFIN and IB_CAS have arrived rather
-than after a fixed delay. The standby rows hold.
+None in the blocks, so the row stays failing. The candidate in `doc/wakeup_amplifier.patch` is the
+nearest so far (2.51 us at ss_cold on the extraction). What it still needs is a faster ready signal
+(more current into ready_in, or less wiring on it), a pull-up that cannot overshoot (a limited slew,
+or a stronger sink), and the ESD bench's sidewall change for every pw2nd diode, so that a whole run
+can judge it. The power-up precharge of `doc/failure_powerup_precharge.md` changes the same one-shot
+and RFIN path, so the two have to be merged by hand.

@@ -46,6 +46,8 @@ with the intercept of those free lines, so that a sweep whose slopes are off is 
 Extraction with the drawn pads. The tt and ss_hot rows come from `benches/sweeps.py` at c9d576d,
 and the cold rows from commit c81827a (`signoff sim signoff/bukaro.toml iip3 --corner ss_cold
 --samples 0`, and the ff_cold run folder of `make sweeps` posted with `benches/iip3_post.py`).
+A whole `make sweeps` at commit 92b52ae, whose iip3 deck is c81827a's, gave the same IIP3 at all
+four corners to 0.01 dB (-13.28, -10.12, -17.03 and -15.89 dBm) and the same band figures.
 IIP3 is the available power of one tone.
 
 At ss_cold and ff_cold the two-tone transient used to stop with "timestep too small" in the
