@@ -31,7 +31,8 @@ ff_cold). Every leaf is simulated from its extraction: the LNA with M1's gate re
 and its fingers merged (`make gate-estimate`), the PTAT and the rail clamp with their fingers merged
 (`make ptat-merged`, `make clamp-merged`), and the pads with their diodes' series resistance
 (`make pad-rs`). The worst corner is named. The datasheet, `doc/datasheet.md`, is written from the
-same run. The column "before" is the run of the README's previous version (commit b887bbf), without
+same run. It was not written again after the two-tone sweep reached the cold corners, so its sweeps
+table still gives no IIP3 at ss_cold and ff_cold; `doc/sweeps.md` has them. The column "before" is the run of the README's previous version (commit b887bbf), without
 the pads, the clamp and the power-down circuit, where 0.2 pF stand-ins sat at the RF pins.
 
 | row | limit | tt | worst | worst corner | before: tt, worst |
@@ -94,17 +95,15 @@ ngspice's diode model (`doc/failure_iip3_pad_diode_timestep.md`).
 | bukaro_pad_atb | 5565 |
 | bukaro_clamp | 4472 |
 
-`.ci/run` took 1339 s (22 minutes) on the 8-core machine here, on a fresh clone of commit 1815b87
+`.ci/run` took 1356 s (23 minutes) on the 8-core machine here, on a fresh clone of commit 4d8f066
 with an empty HOME and nothing else running. It ran the README's main command first (`make sim
 CORNER=ss VDD=1.62 TEMP=85`, which built the extraction and the model by itself and printed S21
-18.9 dB, NF 3.0 dB, S11 -18.8 dB), then pytest (174 pass), `signoff run signoff/bukaro.toml`, which
-ended SIGNOFF OPEN with the wake-up row as its one open item, and `signoff run
-signoff/bukaro_core.toml`, which ended SIGNOFF PASS. The lock check reads N/A there, since a clone
-under /tmp has no specification beside it. An earlier run of commit a6243a8 took 1498 s while the
-sweeps and crossings shared the machine, and its whole-front-end rows took 716 s. The LNA's and the
-clamp's fingers are now merged (`doc/layout.md`), and testmode runs at `reltol=1e-4` with a 70 ps
-step cap (`doc/failure_det_reltol.md`); the two runs before those changes took 2076 and 2229 s.
-Later commits change documents only.
+18.9 dB, NF 3.0 dB, S11 -18.8 dB), then pytest (176 pass), `signoff run signoff/bukaro.toml`, which
+ended SIGNOFF OPEN with the wake-up row as its one open item and the three faults caught, and
+`signoff run signoff/bukaro_core.toml`, which ended SIGNOFF PASS. The lock check reads N/A there,
+since a clone under /tmp has no specification beside it. The run of commit 1815b87 took 1339 s; the
+two runs before the LNA's and the clamp's fingers were merged (`doc/layout.md`) and testmode's step
+was relaxed (`doc/failure_det_reltol.md`) took 2076 and 2229 s. Later commits change documents only.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, and the aims
