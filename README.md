@@ -32,8 +32,9 @@ and its fingers merged (`make gate-estimate`), the PTAT and the rail clamp with 
 (`make ptat-merged`, `make clamp-merged`), and the pads with their diodes' series resistance
 (`make pad-rs`). The worst corner is named. The datasheet, `doc/datasheet.md`, is written from the
 same run. It was not written again after the two-tone sweep reached the cold corners, so its sweeps
-table still gives no IIP3 at ss_cold and ff_cold; `doc/sweeps.md` has them. The column "before" is the run of the README's previous version (commit b887bbf), without
-the pads, the clamp and the power-down circuit, where 0.2 pF stand-ins sat at the RF pins.
+table still gives no IIP3 at ss_cold and ff_cold; `doc/sweeps.md` has them. The column "before" is
+the run of the README's previous version (commit b887bbf), without the pads, the clamp and the
+power-down circuit, where 0.2 pF stand-ins sat at the RF pins.
 
 | row | limit | tt | worst | worst corner | before: tt, worst |
 |---|---|---|---|---|---|

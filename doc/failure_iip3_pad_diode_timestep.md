@@ -34,7 +34,7 @@ pw2nd diode at least 0.25 V reverse.
 
 ## Attempts on the simulator
 
-Each was run on the -20 dBm level at ss_cold (the deck above, kept under `build/dbg/`):
+Each was run on the -20 dBm level at ss_cold (the one-level deck above, which is not committed):
 
 | change | result |
 |---|---|

@@ -19,14 +19,14 @@ nothing here was drawn or extracted.
 
 ## What failed
 
-On the schematic, attempt 8 meets 2 us after a 1 us ramp at every corner. Start-up at ss_cold with a 1 nF input DC
-block does not, although it now settles within the run:
+On the schematic, attempt 8 meets 2 us after a 1 us ramp at every corner. Start-up at ss_cold with
+a 1 nF input DC block does not, although it now settles within the run:
 
 | figure (us) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| start-up, 1 us ramp, blocks as drawn | 2.01 | 3.38 | 3.80 | 2.70 |
+| start-up, 1 us ramp, the blocks' schematic | 2.01 | 3.38 | 3.80 | 2.70 |
 | start-up, 1 us ramp, attempt 8 | 1.05 | 1.60 | 1.70 | 1.19 |
-| start-up, 1 nF block, blocks as drawn | | | 99 (none) | |
+| start-up, 1 nF block, the blocks' schematic | | | 99 (none) | |
 | start-up, 1 nF block, attempt 8 | | | 14.2 | |
 
 The commands were `signoff sim signoff/bukaro.toml startup --corner C --samples 0 --schematic
@@ -51,11 +51,11 @@ Read from the waveforms of the startup bench:
 ## What was tried
 
 Every figure is a time in us from the startup bench (10 us ramp unless the column says otherwise)
-or the wakeup bench, on the schematic. NF is at tt from the rf bench (2.388 dB in the blocks as drawn).
+or the wakeup bench, on the schematic. NF is at tt from the rf bench (2.388 dB on the blocks' schematic).
 
 | attempt | 1 us ramp tt / ss_hot / ss_cold / ff_cold | 1 nF ss_cold | 10 us ramp ss_cold | wake-up tt / ss_hot / ss_cold / ff_cold | NF (dB) |
 |---|---|---|---|---|---|
-| blocks as drawn | 2.01 / 3.38 / 3.80 / 2.70 | 99 | 0.88 | 2.28 / 3.09 / 4.15 / 2.04 | 2.388 |
+| the blocks' schematic | 2.01 / 3.38 / 3.80 / 2.70 | 99 | 0.88 | 2.28 / 3.09 / 4.15 / 2.04 | 2.388 |
 | 1: detector alone, firing the one-shot with XMprecharge | 2.93 / 2.79 / 4.10 / 2.74 | 99 | 0.74 | | |
 | 2: plus an nMOS-input OTA, XMprecharge removed (ss_cold only) | 4.04 at ss_cold | | | | |
 | 3: pMOS-input OTA, mirrors from 0.42 um diodes | 2.51 / 3.20 / 3.54 / 1.09 | 99 | 2.56 | 3.35 / 4.07 / 3.82 / 2.75 | |
@@ -91,7 +91,7 @@ mirrors brought it to -0.2 to -1.3 mV, but they add about 30 fF on RFIN and chok
 
 ## Effect of attempt 8
 
-| figure | blocks as drawn | attempt 8 |
+| figure | the blocks' schematic | attempt 8 |
 |---|---|---|
 | standby at tt (uA) | 0.0130 | 0.0135 |
 | standby at ff_cold, 85 C (uA) | 0.292 | 0.381 |
@@ -113,7 +113,7 @@ The 1 us ramp is met on the schematic, and the 1 nF block is not. A fix for the 
 within about 0.5 mV of IB_LNA at ss_cold that still sources several hundred microamps from a
 1.3 V supply without more than about 60 fF on RFIN, or a pulse that ends once RFIN has arrived.
 The wake-up rework (`doc/failure_wakeup_precharge.md`) changes the same one-shot and the LNA's
-RFIN path, so the two have to be merged by hand before either is drawn together with the other.
+RFIN path, so the two have to be merged by hand before they are drawn together.
 Both aims stay in `signoff/pending`.
 
 ## Netlist of attempt 8
@@ -121,7 +121,6 @@ Both aims stay in `signoff/pending`.
 Lines added to `bukaro_lna`, in place of XMprecharge:
 
 ```
-
 XMfc_inv_n fc_off_n PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XMfc_inv_p fc_off_n PRECHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nMOS width
 XRfc_bias fc_bias fc_off_n VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 10 kohm, near 80 uA of tail, none while fc_off_n is high

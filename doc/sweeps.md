@@ -47,15 +47,16 @@ Extraction with the drawn pads. The tt and ss_hot rows come from `benches/sweeps
 and the cold rows from commit c81827a (`signoff sim signoff/bukaro.toml iip3 --corner ss_cold
 --samples 0`, and the ff_cold run folder of `make sweeps` posted with `benches/iip3_post.py`).
 A whole `make sweeps` at commit 92b52ae, whose iip3 deck is c81827a's, gave the same IIP3 at all
-four corners to 0.01 dB (-13.28, -10.12, -17.03 and -15.89 dBm) and the same band figures.
+four corners to 0.01 dB (-13.28, -10.12, -17.03 and -15.89 dBm) and the same band S21, S11, S22
+and NF as the table below (mu was not printed by that run).
 IIP3 is the available power of one tone.
 
 At ss_cold and ff_cold the two-tone transient used to stop with "timestep too small" in the
 -20 dBm level, at LSRC's pw2nd pad diode. ngspice 45 puts a charge step of about 0.8 fC into that
 diode at 0.1 V forward, which LSRC swings past at the cold corners only. The deck now moves the
 diode's sidewall branch point out of reach, which changes its capacitance by less than 0.003 %
-(`doc/failure_iip3_pad_diode_timestep.md`). The tt and ss_hot figures are unchanged with it (-13.276 and -10.115 dBm). The
-cold corners lie within 0.1 dB of the run without the pads, and ss_cold stays the worst corner at
+(`doc/failure_iip3_pad_diode_timestep.md`). The tt and ss_hot figures are unchanged with it
+(-13.276 and -10.115 dBm). The cold corners lie within 0.1 dB of the run without the pads, and ss_cold stays the worst corner at
 -17.0 dBm, 3.0 dB above the -20 dBm budget.
 
 The earlier run, without the pads:
