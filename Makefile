@@ -41,20 +41,20 @@ testmode: $(FRONT_END)
 	signoff sim signoff/bukaro.toml testmode --corner $(corner_name) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
 trim-table: $(FRONT_END)
-	$(PYTHON) benches/trim_table.py
+	$(PYTHON) tools/trim_table.py
 
 detector-cal: setup layout
-	$(PYTHON) benches/detector/calibrate.py
+	$(PYTHON) tools/detector_cal.py
 
 crossings: $(FRONT_END)
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) tools/crossings.py
 
 # long runs, not in CI
 sweeps: $(FRONT_END)
-	$(PYTHON) benches/sweeps.py
+	$(PYTHON) tools/sweeps.py
 
 sparams: $(FRONT_END)
-	$(PYTHON) benches/sparams.py
+	$(PYTHON) tools/sparams.py
 
 slope: $(FRONT_END)
 	python3 benches/ptat/slope.py
@@ -127,4 +127,4 @@ datasheet: setup
 	@test -f build/sweeps/summary.csv || $(MAKE) sweeps
 	@test -f build/crossings/crossings.csv || $(MAKE) crossings
 	$(MAKE) sparams
-	$(PYTHON) benches/datasheet.py
+	$(PYTHON) tools/datasheet.py

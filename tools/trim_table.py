@@ -117,7 +117,7 @@ def main():
           for name, reading, spreads in records),
         "Edges from 1000 uA up only pad the table to the 8 codes and 7 edges that the decks read.",
     ]
-    trim.write_thresholds(TABLE, padded(table), notes, "benches/trim_table.py (make trim-table); do not edit, rerun it.")
+    trim.write_thresholds(TABLE, padded(table), notes, "tools/trim_table.py (make trim-table); do not edit, rerun it.")
     print(f"wrote {TABLE.relative_to(deck.ROOT)}")
 
 

@@ -12,7 +12,7 @@ from PIL import Image  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import band_post  # noqa: E402
-from benches.sweeps import CONFIG, CORNERS, SweepError, signoff_sim  # noqa: E402
+from tools.sweeps import CONFIG, CORNERS, SweepError, signoff_sim  # noqa: E402
 from meas import corners, sparam  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent

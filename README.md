@@ -164,7 +164,8 @@ signoff/bukaro.toml BENCH --corner C`, for example `ptat_outputs`, `ptat_loop`, 
 | `blocks/` | the top `bukaro`, the four core leaves, the four pad cells and the rail clamp, hand-written SPICE |
 | `layout/` | one Magic Tcl script for each leaf, the shared drawing and pad procedures, the gate resistance estimate, the finger merge, the pad diodes' series resistance and the picture script |
 | `model/` | the Verilog-A model (`bukaro.va`) and its fit |
-| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts (with the pad, clamp, ESD, standby and wake-up decks), the sweeps, crossings and datasheet generators |
+| `benches/` | package model, tester connections, the trim pick, the decks and their Python posts (with the pad, clamp, ESD, standby and wake-up decks) |
+| `tools/` | the generators of the records: sweeps, crossings, S-parameter files, datasheet, trim table and detector curve |
 | `meas/` | raw-file reader, S-parameters and mu, noise figure and noise split, two-tone intercepts, worst corner, trim table, detector curve, signoff values |
 | `data/` | generated trim thresholds and detector curve, each naming its generator |
 | `signoff/` | `bukaro.toml` (every row of the macro), `bukaro_core.toml` (the nine drawn leaves alone, DRC, LVS and their block rows), the copy of the locked limits, and `pending` |

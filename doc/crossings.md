@@ -2,7 +2,7 @@
 
 The configured corners pair slow transistors with high passives and fast with low, at the supply
 and temperature of each corner. The crossings below fall outside them. Each was run once with
-`benches/crossings.py` (the script behind `make crossings`) on commit c9d576d, with the drawn pads,
+`make crossings` (`tools/crossings.py`) on commit c9d576d, with the drawn pads,
 the rail clamp and the power-down circuit in the top and every leaf simulated from its extraction
 (the LNA with M1's gate resistance estimate, the LNA, PTAT and clamp with their fingers merged, the
 pads with their diodes' series resistance).

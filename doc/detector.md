@@ -46,7 +46,7 @@ to 0.74 uA at TSEL=VDD, and an open pin falls to 0 V.
 
 ## Calibration curve
 
-`benches/detector/calibrate.py` runs `benches/detector/det_tone.spice` on the extracted block
+`tools/detector_cal.py` runs `benches/detector/det_tone.spice` on the extracted block
 alone at tt and 1.8 V, with RFOUT driven from 25 ohm at 0.9 V DC and IB_DET from an ideal 10 uA
 source. It sweeps 12 amplitudes from 10 to 150 mV at -40, 27 and 85 C and writes the ATB step
 (tone on minus tone off, averaged over 100 periods each) to `data/detector_cal.spice`. The file is
@@ -116,7 +116,7 @@ The ATB step at tt, 27 C and 50 mV against the conditions the curve does not tak
 A 2 % change of the step is a 1 % (0.09 dB) change of the amplitude read back.
 
 Each run of `det_tone.spice` takes about 25 s of CPU on the extracted block. The scripts run one
-ngspice at a time (`--jobs N` allows more), and `calibrate.py` (36 runs) took 16 minutes.
+ngspice at a time (`--jobs N` allows more), and `tools/detector_cal.py` (36 runs) took 16 minutes.
 
 ## Simulation settings
 

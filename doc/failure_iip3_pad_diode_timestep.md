@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the drawn pads in the top, `make sweeps` (run as `benches/sweeps.py` at commit c9d576d) gave
+With the drawn pads in the top, `make sweeps` at commit c9d576d gave
 IIP3 at tt (-13.3 dBm) and ss_hot (-10.1 dBm), and stopped at ss_cold and ff_cold. ngspice reported
 "timestep too small" with trouble at the internal node of the pw2nd diode of LSRC's pad
 (`d.xdut.xpad_lsrc.x1.dsky130_fd_pr__diode_pw2nd_05v5#internal`). Rerun at ss_cold in this tree

@@ -12,7 +12,7 @@ each corner is measured with the code the tester would choose there. The benches
 minutes. It writes `build/sweeps/summary.csv`, the band of each corner (`band_CORNER.csv`) and the
 power sweep of each corner (`iip3_levels_CORNER.csv`), and prints the summary below.
 
-The figures here come from the run of `benches/sweeps.py` (the script behind `make sweeps`) at
+The figures here come from the run of `make sweeps` (`tools/sweeps.py`) at
 commit c9d576d, with the drawn pads, the rail clamp and the power-down circuit in the top, and every
 leaf on its extraction. It ran alongside a whole `signoff run` and the crossings. The tables of the
 earlier run, at commit d043a23 without the pads and with 0.2 pF stand-ins at the RF pins, are kept
@@ -43,7 +43,7 @@ with the intercept of those free lines, so that a sweep whose slopes are off is 
 | ss_cold | 011 | -17.0 | -18.1 | 0.988 | 3.065 | -50 to -40 | 17.95 | 0.9 |
 | ff_cold | 010 | -15.9 | -16.9 | 0.991 | 3.063 | -50 to -40 | 20.18 | 4.3 |
 
-Extraction with the drawn pads. The tt and ss_hot rows come from `benches/sweeps.py` at c9d576d,
+Extraction with the drawn pads. The tt and ss_hot rows come from `make sweeps` at c9d576d,
 and the cold rows from commit c81827a (`signoff sim signoff/bukaro.toml iip3 --corner ss_cold
 --samples 0`, and the ff_cold run folder of `make sweeps` posted with `benches/iip3_post.py`).
 A whole `make sweeps` at commit 92b52ae, whose iip3 deck is c81827a's, gave the same IIP3 at all
@@ -105,7 +105,7 @@ A run takes about 5 minutes a corner.
 the same points, and adds an AC sweep of both ports from 10 MHz to 10 GHz at 100 points a decade
 for the plots and the stability check. `benches/band_post.py` prints the extremes over the band.
 
-With the drawn pads (`benches/sweeps.py` at c9d576d):
+With the drawn pads (`make sweeps` at c9d576d):
 
 | corner | code | S21 (dB) | S11 max (dB) | S22 max (dB) | NF (dB) | mu min, 10 MHz to 10 GHz |
 |---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ the upper edge. At 401.6 MHz the band run gives the rf bench's figures at tt (S2
 
 ## S-parameter files and plots
 
-`make sparams` (`benches/sparams.py`) runs the band bench at every corner and writes a Touchstone
+`make sparams` (`tools/sparams.py`) runs the band bench at every corner and writes a Touchstone
 file of each, `build/sparams/bukaro_CORNER.s2p` (50 ohm, real and imaginary parts, the wide sweep
 and the band points together). It then draws `doc/sparams_band.png` and `doc/sparams_wide.png`
 (10 MHz to 3 GHz) at tt and at the corners of least S21, worst S11 and worst S22 in the band, which

@@ -5,7 +5,7 @@ PTAT core that no code changes. The reading carries the poly resistor corner (I_
 voltage across res_high_po) and a little of the transistor corner. The tester looks the reading up
 in `data/trim_thresholds.spice` and sets TRIM2..0.
 
-`make trim-table` (`benches/trim_table.py`) writes that table. For each process it reads IB_TEST and
+`make trim-table` (`tools/trim_table.py`) writes that table. For each process it reads IB_TEST and
 then runs .noise at 401.635 MHz at six temperatures from -40 to 85 C for all eight codes, at 1.8 V
 on the whole front end with the package. The processes are tt, ss, ff, sf and fs with nominal
 passives, and the crossings tt, ss and ff with high and with low resistors. Ten mismatch samples at
