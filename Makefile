@@ -8,13 +8,14 @@ TEMP ?= 27
 # configuration corner that carries each process of the targets
 corner_name = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_cold,tt)))
 
-.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout gate-estimate ptat-merged pad-rs clamp-merged extract model test sweeps sparams datasheet signoff-run
+.PHONY: setup sim noise crossings trim trim-table detector-cal testmode slope layout macro-layout gate-estimate ptat-merged pad-rs clamp-merged macro-netlist lef extract model test sweeps sparams datasheet signoff-run
 
 # The model is compiled before any sign-off run, since signoff/bukaro.toml loads it into every simulation.
 MODEL_OSDI := build/bukaro.osdi
 
-# Every layout/*.tcl draws one block in batch Magic and writes build/layout/BLOCK.gds.
-LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+# Every layout/*.tcl but the top draws one leaf in batch Magic and writes build/layout/BLOCK.gds;
+# layout/bukaro.tcl then places the leaves and pad cells into the top.
+LEAF_SCRIPTS := $(filter-out layout/bukaro.tcl,$(wildcard layout/*.tcl))
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 setup: $(PYTHON_VENV)/.done
@@ -60,16 +61,25 @@ slope: $(FRONT_END)
 	python3 benches/ptat/slope.py
 
 # Magic carries on after a Tcl error, so a block counts as drawn only when its GDS is written anew.
+define draw
+rm -f build/layout/$(1).gds; \
+$(MAGIC) layout/$(1).tcl < /dev/null > build/layout/$(1).log 2>&1; \
+test -s build/layout/$(1).gds || { echo "layout: $(1) failed, see build/layout/$(1).log" >&2; exit 1; }; \
+echo "layout: build/layout/$(1).gds"
+endef
+
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p build/layout
-	@for script in $(LAYOUT_SCRIPTS); do \
+	@for script in $(LEAF_SCRIPTS); do \
 	  block=$$(basename $$script .tcl); \
-	  rm -f build/layout/$$block.gds; \
-	  $(MAGIC) $$script < /dev/null > build/layout/$$block.log 2>&1; \
-	  test -s build/layout/$$block.gds || { echo "layout: $$block failed, see build/layout/$$block.log" >&2; exit 1; }; \
-	  echo "layout: build/layout/$$block.gds"; \
+	  $(call draw,$$block); \
 	done
+	@$(call draw,bukaro)
+
+# the top alone, from the leaves already drawn
+macro-layout:
+	@$(call draw,bukaro)
 
 # The LNA is simulated from its extraction plus an estimate of M1's gate resistance, with its parallel
 # fingers and MIM units merged.
@@ -111,10 +121,26 @@ extract: gate-estimate ptat-merged pad-rs clamp-merged
 	signoff run signoff/bukaro_core.toml --only drc,lvs,pex
 	signoff extract signoff/bukaro_core.toml
 
-test: $(FRONT_END)
+# The top's flat extraction, with M1's gate estimate, the pad diodes' series resistance and merged
+# fingers as for the leaves, is what the top's own rows simulate.
+macro-netlist: layout
+	signoff extract signoff/bukaro_macro.toml bukaro
+	python3 layout/gate_estimate.py bukaro bukaro_gate
+	python3 layout/diode_rs.py bukaro_gate
+	python3 layout/merge_fingers.py bukaro_gate_rs
+
+# The top's abstract, from the same GDS; every shape but the pins is an obstruction.
+lef: layout
+	@mkdir -p build/lef
+	printf 'gds readonly true\ngds read build/layout/bukaro.gds\nload bukaro\nlef write build/lef/bukaro.lef -hide\nquit -noprompt\n' | $(MAGIC) > build/lef/bukaro.log 2>&1
+	@test -s build/lef/bukaro.lef || { echo "lef: no build/lef/bukaro.lef, see build/lef/bukaro.log" >&2; exit 1; }
+	@echo "lef: build/lef/bukaro.lef"
+
+test: $(FRONT_END) macro-netlist lef
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
 	signoff run signoff/bukaro_core.toml
+	signoff run signoff/bukaro_macro.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

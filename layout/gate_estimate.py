@@ -1,14 +1,15 @@
 """Adds M1's distributed gate resistance, which a capacitance-only extraction drops, to the LNA's extraction.
 
 Writes build/extracted/bukaro_lna_gate.spice from build/extracted/bukaro_lna.spice (signoff extract).
+With two arguments, SOURCE and TARGET, it reads build/extracted/SOURCE.spice and writes TARGET.spice, as
+for the flat extraction of the drawn top, where M1's gate is the top's RFIN as well.
 """
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build" / "extracted" / "bukaro_lna.spice"
-TARGET = ROOT / "build" / "extracted" / "bukaro_lna_gate.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Estimate from the drawn geometry at typical poly: 1.74 ohm in the 64 fingers fed from both ends,
 # 1.58 in the finger-end contacts, 0.72 in the metal gate bars, vias and the RFIN bar (doc/front_end.md).
@@ -18,10 +19,14 @@ M1_FINGER = re.compile(r"^(X\S+) (\S+) RFIN (\S+) VSS sky130_fd_pr__nfet_01v8 (.
 
 
 def main():
-    if not SOURCE.exists():
-        sys.exit(f"gate_estimate: {SOURCE} is missing, run signoff extract first")
+    names = sys.argv[1:] or ["bukaro_lna", "bukaro_lna_gate"]
+    if len(names) != 2:
+        sys.exit("usage: gate_estimate.py [SOURCE TARGET]")
+    source_path, target_path = (EXTRACTED / f"{name}.spice" for name in names)
+    if not source_path.exists():
+        sys.exit(f"gate_estimate: {source_path} is missing, run signoff extract first")
     lines, moved = [], 0
-    for line in SOURCE.read_text().splitlines():
+    for line in source_path.read_text().splitlines():
         match = M1_FINGER.match(line)
         if match:
             name, drain, source, rest = match.groups()
@@ -33,8 +38,8 @@ def main():
         lines.append(line)
     if moved != M1_FINGERS:
         sys.exit(f"gate_estimate: found {moved} fingers of M1 on RFIN, expected {M1_FINGERS}")
-    TARGET.write_text("\n".join(lines) + "\n")
-    print(f"gate_estimate: wrote {TARGET.relative_to(ROOT)}")
+    target_path.write_text("\n".join(lines) + "\n")
+    print(f"gate_estimate: wrote {target_path.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
