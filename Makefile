@@ -124,7 +124,7 @@ extract: gate-estimate ptat-merged pad-rs clamp-merged
 # The top's flat extraction, with M1's gate estimate, the pad diodes' series resistance and merged
 # fingers as for the leaves, is what the top's own rows simulate.
 macro-netlist: layout
-	signoff extract signoff/bukaro_macro.toml bukaro
+	signoff extract signoff/bukaro_macro.toml bukaro -D simulated=
 	python3 layout/gate_estimate.py bukaro bukaro_gate
 	python3 layout/diode_rs.py bukaro_gate
 	python3 layout/merge_fingers.py bukaro_gate_rs
@@ -139,8 +139,13 @@ lef: layout
 test: $(FRONT_END) macro-netlist lef
 	$(PYTHON) -m pytest -q
 	signoff run signoff/bukaro.toml
-	signoff run signoff/bukaro_core.toml
-	signoff run signoff/bukaro_macro.toml
+	@# The two drawn configurations spend most of their time in single-threaded Magic and netgen
+	@# runs, so they run side by side and print their reports one after the other.
+	@signoff run signoff/bukaro_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/bukaro_macro.toml > build/signoff_macro.log 2>&1; macro=$$?; \
+	wait $$core; core=$$?; \
+	cat build/signoff_core.log build/signoff_macro.log; \
+	test $$core -eq 0 -a $$macro -eq 0
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -6,7 +6,8 @@ trimmed PTAT current, so its gm rises with temperature and its noise figure stay
 -40 to 85 C. A common-drain follower drives the 50 ohm output from a mirrored copy of the same
 current. A self-biased PTAT reference with start-up and a 3-bit slope code sets the bias, and an
 envelope detector reads the gain on an analog test bus. Every pin has a drawn pad with ESD diodes,
-a rail clamp sits between VDD and VSS, and a PD pin powers the macro down. There is no logic.
+a rail clamp sits between VDD and VSS, and a PD pin powers the macro down. The macro is drawn as
+one cell, 946.0 x 515.0 um with its pads, and has a LEF abstract. There is no logic.
 
 ```
  board and package (benches/package.spice)           | core: bukaro (blocks/bukaro.spice wires the leaves and pads)
@@ -95,6 +96,7 @@ ngspice's diode model (`doc/failure_iip3_pad_diode_timestep.md`).
 | bukaro_pad_io | 5859 |
 | bukaro_pad_atb | 5565 |
 | bukaro_clamp | 4472 |
+| bukaro, the drawn top with its pads and rings (946.0 x 515.0 um) | 487190 |
 
 `.ci/run` took 1356 s (23 minutes) on the 8-core machine here, on a fresh clone of commit 4d8f066
 with an empty HOME and nothing else running. It ran the README's main command first (`make sim
@@ -117,7 +119,7 @@ block within 2 us (7.7 us at best).
 
 ```
 make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the leaves, runs the rf bench, prints "S21 19.0 dB, NF 2.5 dB, S11 -25.8 dB (extracted ...)"
-make test                            # draws and extracts the leaves, builds the model, pytest, signoff run on both configurations, prints signoff/pending
+make test                            # draws and extracts the leaves and the top, builds the model and the LEF, pytest, signoff run on the three configurations, prints signoff/pending
 ```
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Other targets:
@@ -127,7 +129,10 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`. Othe
 | `make noise CORNER=tt VDD=1.8 TEMP=27` | each device's and resistor's share of the output noise at 401.635 MHz |
 | `make trim CORNER=tt` | the production pick at 27 C and 1.8 V, then NF from -40 to 85 C (the trim bench) |
 | `make testmode CORNER=ss VDD=1.62 TEMP=85` | the tester's detector reading against S21 |
-| `make layout` | draws every block of `layout/` in batch Magic into `build/layout/` |
+| `make layout` | draws every leaf of `layout/` in batch Magic into `build/layout/`, then the top `bukaro` from them |
+| `make macro-layout` | draws the top alone from the leaves already drawn |
+| `make macro-netlist` | extracts the top flat and writes the netlist that its rows simulate (M1's gate estimate, the diodes' series resistance, merged fingers) |
+| `make lef` | writes the top's abstract, `build/lef/bukaro.lef`, from its GDS with Magic |
 | `make gate-estimate` | extracts the LNA, adds M1's gate resistance estimate and merges its parallel fingers and MIM units, which the rows simulate |
 | `make ptat-merged` | extracts the PTAT and merges its parallel fingers, which the rows simulate |
 | `make pad-rs` | extracts the pad cells and gives their diodes the kit cards' series resistance, which the rows simulate |
@@ -162,12 +167,12 @@ signoff/bukaro.toml BENCH --corner C`, for example `ptat_outputs`, `ptat_loop`, 
 | folder | contents |
 |---|---|
 | `blocks/` | the top `bukaro`, the four core leaves, the four pad cells and the rail clamp, hand-written SPICE |
-| `layout/` | one Magic Tcl script for each leaf, the shared drawing and pad procedures, the gate resistance estimate, the finger merge, the pad diodes' series resistance and the picture script |
+| `layout/` | one Magic Tcl script for each leaf and one for the top (`bukaro.tcl`), the shared drawing and pad procedures, the gate resistance estimate, the finger merge, the pad diodes' series resistance and the picture script |
 | `model/` | the Verilog-A model (`bukaro.va`) and its fit |
 | `benches/` | package model, tester connections, the trim pick, the decks and their Python posts (with the pad, clamp, ESD, standby and wake-up decks) |
 | `tools/` | the generators of the records: sweeps, crossings, S-parameter files, datasheet, trim table and detector curve |
 | `meas/` | raw-file reader, S-parameters and mu, noise figure and noise split, two-tone intercepts, worst corner, trim table, detector curve, signoff values |
 | `data/` | generated trim thresholds and detector curve, each naming its generator |
-| `signoff/` | `bukaro.toml` (every row of the macro), `bukaro_core.toml` (the nine drawn leaves alone, DRC, LVS and their block rows), the copy of the locked limits, and `pending` |
+| `signoff/` | `bukaro.toml` (every row of the macro, on the leaves' extractions), `bukaro_core.toml` (the nine drawn leaves alone, DRC, LVS and their block rows), `bukaro_macro.toml` (the drawn top alone, DRC, LVS, LEF and its rf rows on its own extraction), the copy of the locked limits, and `pending` |
 | `tests/` | pytest cases, `tests/cases/` for inputs the project writes, `tests/faults/` for planted faults |
-| `doc/` | the datasheet, block notes, model, sweeps, layout, trim and crossings notes, the design review table, pictures and one note for each design failure |
+| `doc/` | the datasheet, block notes, the top (`top.md`), model, sweeps, layout, trim and crossings notes, the design review table, pictures and one note for each design failure |

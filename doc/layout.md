@@ -78,7 +78,7 @@ at or below 0.45 V (R5) and the step at 5 mV or more, two thirds of its typical 
 ## Flow
 
 ```
-make layout     # every layout/*.tcl in batch Magic, writes build/layout/BLOCK.gds and BLOCK.log
+make layout     # every leaf's layout/*.tcl in batch Magic, writes build/layout/BLOCK.gds and BLOCK.log, then the top
 make extract    # signoff run signoff/bukaro_core.toml --only drc,lvs,pex, then signoff extract
 make gate-estimate  # the LNA's extraction with M1's gate estimate, fingers and MIM units merged, which the rows simulate
 make ptat-merged  # the PTAT's extraction with its parallel fingers merged, which the rows simulate
@@ -97,6 +97,9 @@ is listed in two configurations:
   `benches/detector/block.sp`.
 - `signoff/bukaro.toml` gives it a `[[cell]]` entry with the layout and `parasitics = "c"`, so every
   whole-front-end row simulates its extraction. Its schematic loses the `Cwire_*` estimates.
+
+The top `bukaro`, which places the leaves and the pad cells, is drawn by `layout/bukaro.tcl` after
+the leaves and has a configuration of its own, `signoff/bukaro_macro.toml` (`doc/top.md`).
 
 `make test` builds the layout before `signoff run`, since CI starts from a fresh clone.
 `build/layout/` is not committed.
