@@ -85,6 +85,39 @@ in place the two-tone IIP3 is -13.3 dBm at tt, -10.1 dBm at ss_hot, -17.0 dBm at
 iip3 deck to move the sidewall branch of LSRC's pw2nd diode out of reach of a charge step in
 ngspice's diode model (`doc/failure_iip3_pad_diode_timestep.md`).
 
+### The drawn top
+
+The top `bukaro` is drawn as one cell by `layout/bukaro.tcl` (`doc/top.md`, picture `doc/bukaro.png`):
+the leaves in one row, the RF pads on the south edge, the static pads on the north edge, six free
+pad slots for the downconverter, and VSS and VDD rings in metal3 and metal5. `make lef` writes its
+abstract.
+
+![the drawn top](doc/bukaro.png)
+
+The rows are split between two configurations:
+
+- `signoff/bukaro.toml` keeps listing the leaves, so every row of the table above, locked or the
+  project's own, is judged on the leaves' extractions wired by `blocks/bukaro.spice`.
+- `signoff/bukaro_macro.toml` lists the top alone. It judges DRC, LVS and the LEF of the whole cell,
+  catches its layout fault (the LTANK route to the follower's gate left open) by LVS, and runs S21,
+  NF and S11 at tt, ss_cold and ff_cold on the top's flat extraction, with the routes and rings
+  that the leaves' netlists do not have.
+
+The top's extraction against the leaves' (`signoff run` of both configurations in the fresh-clone CI
+run of commit b7cde09, with the same package model and trim pick):
+
+| corner | S21 leaves / top (dB) | NF leaves / top (dB) | S11 leaves / top (dB) |
+|---|---|---|---|
+| tt | 19.05 / 19.04 | 2.485 / 2.491 | -25.8 / -25.4 |
+| ss_cold | 18.05 / 18.01 | 2.071 / 2.079 | -15.1 / -14.8 |
+| ff_cold | 20.23 / 20.25 | 1.890 / 1.892 | -16.4 / -16.7 |
+
+The routes add 15.6 fF to RFIN (under the 30 fF that the plan allows), 18.4 fF to LSRC, 31.4 fF
+to LTANK and 27.9 fF to RFOUT, read from Magic's extraction of the top against the leaves'. The
+cell is 946.0 x 515.0 um, 0.487 mm^2, over the plan's 0.3 to 0.4 mm^2. Two pad rows of nine slots
+at 100 um pitch set its width, and the PTAT (528 um wide since the power-down circuit) sits beside
+the LNA in the row between them.
+
 | block | area (um^2) |
 |---|---|
 | bukaro_lna | 35511 |
@@ -98,27 +131,33 @@ ngspice's diode model (`doc/failure_iip3_pad_diode_timestep.md`).
 | bukaro_clamp | 4472 |
 | bukaro, the drawn top with its pads and rings (946.0 x 515.0 um) | 487190 |
 
-`.ci/run` took 1356 s (23 minutes) on the 8-core machine here, on a fresh clone of commit 4d8f066
-with an empty HOME and nothing else running. It ran the README's main command first (`make sim
-CORNER=ss VDD=1.62 TEMP=85`, which built the extraction and the model by itself and printed S21
-18.9 dB, NF 3.0 dB, S11 -18.8 dB), then pytest (176 pass), `signoff run signoff/bukaro.toml`, which
-ended SIGNOFF OPEN with the wake-up row as its one open item and the three faults caught, and
-`signoff run signoff/bukaro_core.toml`, which ended SIGNOFF PASS. The lock check reads N/A there,
-since a clone under /tmp has no specification beside it. The run of commit 1815b87 took 1339 s; the
-two runs before the LNA's and the clamp's fingers were merged (`doc/layout.md`) and testmode's step
-was relaxed (`doc/failure_det_reltol.md`) took 2076 and 2229 s. Later commits change documents only.
+`.ci/run` took 3747 s (62 minutes) on the 8-core machine here, on a fresh clone of commit b7cde09
+with an empty HOME, the specification beside it and nothing else running. It ran the README's main
+command first (`make sim CORNER=ss VDD=1.62 TEMP=85`, which built the leaves, the top, the
+extraction and the model by itself and printed S21 18.9 dB, NF 3.0 dB, S11 -18.8 dB), then pytest
+(182 pass), `signoff run signoff/bukaro.toml`, which ended SIGNOFF OPEN with the wake-up row as its
+one open item and the three faults caught, and `signoff/bukaro_core.toml` and
+`signoff/bukaro_macro.toml` side by side, which both ended SIGNOFF PASS. That is over the aim of
+30 minutes, and the aim stands in `signoff/pending`. The machine is slower than the one that ran
+commit 4d8f066 in 1356 s: one testmode run at tt took 305 s here (`signoff sim signoff/bukaro.toml
+testmode --corner tt --samples 0`, idle machine) against about 120 s recorded in
+`doc/failure_det_reltol.md`, and the 34 testmode runs of `signoff/bukaro.toml` took 307 to 443 s
+each. Run alone in the working tree before that commit, with the same blocks and benches,
+`signoff run signoff/bukaro.toml` took 2805 s and `signoff run signoff/bukaro_macro.toml` 269 s.
+Later commits change documents and the pending list only.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, and the aims
 of start-up after a 1 us supply ramp and with a 1 nF input DC block. For those two, eight attempts
 on the schematic are recorded in `doc/failure_powerup_precharge.md`. The best met the 1 us ramp at
 every corner on the schematic (1.70 us at worst) but is not drawn, and no attempt brought the 1 nF
-block within 2 us (7.7 us at best).
+block within 2 us (7.7 us at best). The CI time aim of 30 minutes is listed there as well, with
+the figures above.
 
 ## Commands
 
 ```
-make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the leaves, runs the rf bench, prints "S21 19.0 dB, NF 2.5 dB, S11 -25.8 dB (extracted ...)"
+make sim CORNER=tt VDD=1.8 TEMP=27   # sets up .venv, draws the leaves and the top, runs the rf bench, prints "S21 19.0 dB, NF 2.5 dB, S11 -25.8 dB (extracted ...)"
 make test                            # draws and extracts the leaves and the top, builds the model and the LEF, pytest, signoff run on the three configurations, prints signoff/pending
 ```
 

@@ -51,8 +51,8 @@ the pad. The leaves are fed as follows:
 | bukaro_ptat | three metal5 straps from its north metal4 band to the north ring | three metal3 straps from its south metal4 band to the south ring |
 | bukaro_clamp | metal5 from its metal3 trunk to the south ring | metal3 from its sheet to the south ring |
 
-The follower's VSS strap keeps 1.34 um from the edge of its MIM capacitor (capm.11), which the first
-draw broke.
+The follower's VSS strap keeps 1.34 um from its MIM capacitor (capm.11), which the first draw broke
+(`doc/failure_top_first_drc.md`).
 
 ## Signal routes
 
