@@ -34,14 +34,14 @@ downconverter will take it.
 |---|---|---|
 | RFIN, LSRC, LTANK, RFOUT, VDD, VSS | metal5 | south bond pads |
 | TRIM2..0, TSEL, PD, ATB | metal5 | north bond pads |
-| IB_MIX | metal2 | east edge, y = 375.0 um |
+| IB_MIX | metal2 | east edge, y = 375.0 um in the layout's own coordinates |
 
 ## Supplies
 
 VSS runs as a 10 um ring of metal3 just inside the pads, and VDD as a 10 um ring of metal5 inside
 it. Every signal crosses the rings in metal2 or metal4, so no crossing needs a break in either ring.
-Each pad cell joins VSS from its metal1 shield and VDD from its metal2 pin, both in the gap beside
-the pad. The leaves are fed as follows:
+Each pad cell joins VSS from its metal1 shield in the gap beside the pad, and VDD from its metal2
+pin, in the same gap or, for the tank pad, straight up from its core side. The leaves are fed as follows:
 
 | leaf | VDD | VSS |
 |---|---|---|
