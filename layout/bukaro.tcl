@@ -35,10 +35,8 @@ proc supply_pad {x0 y0} {
 # Die, pad rows and the two supply rings (VSS in metal3 outside, VDD in metal5 inside). Signals
 # cross the rings in metal2 and metal4 only.
 set die_w 951.0
-set die_h 520.0
 set south_y 95.0
 set north_y 425.0
-set pitch 100.0
 
 set ring_w 10.0
 set vss_south 100.0

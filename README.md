@@ -33,9 +33,10 @@ and its fingers merged (`make gate-estimate`), the PTAT and the rail clamp with 
 (`make ptat-merged`, `make clamp-merged`), and the pads with their diodes' series resistance
 (`make pad-rs`). The worst corner is named. The datasheet, `doc/datasheet.md`, is written from the
 same run. It was not written again after the two-tone sweep reached the cold corners, so its sweeps
-table still gives no IIP3 at ss_cold and ff_cold; `doc/sweeps.md` has them. The column "before" is
-the run of the README's previous version (commit b887bbf), without the pads, the clamp and the
-power-down circuit, where 0.2 pF stand-ins sat at the RF pins.
+table still gives no IIP3 at ss_cold and ff_cold; `doc/sweeps.md` has them. It does not describe the
+drawn top yet, and it names its generator by the path it had then (`tools/datasheet.py` now). The
+column "before" is the run of the README's previous version (commit b887bbf), without the pads, the
+clamp and the power-down circuit, where 0.2 pF stand-ins sat at the RF pins.
 
 | row | limit | tt | worst | worst corner | before: tt, worst |
 |---|---|---|---|---|---|
@@ -144,7 +145,8 @@ testmode --corner tt --samples 0`, idle machine) against about 120 s recorded in
 `doc/failure_det_reltol.md`, and the 34 testmode runs of `signoff/bukaro.toml` took 307 to 443 s
 each. Run alone in the working tree before that commit, with the same blocks and benches,
 `signoff run signoff/bukaro.toml` took 2805 s and `signoff run signoff/bukaro_macro.toml` 269 s.
-Later commits change documents and the pending list only.
+Later commits change documents and the pending list, and take two unused variables out of
+`layout/bukaro.tcl` (its GDS compares identical in KLayout) with the fault patch's line numbers.
 
 What is not met is listed in `signoff/pending`, which CI prints: the NF aim of 2.0 dB at tt and
 the NF spread aim of 0.6 dB, each with its three recorded attempts, the wake-up row, and the aims

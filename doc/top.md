@@ -41,7 +41,8 @@ downconverter will take it.
 VSS runs as a 10 um ring of metal3 just inside the pads, and VDD as a 10 um ring of metal5 inside
 it. Every signal crosses the rings in metal2 or metal4, so no crossing needs a break in either ring.
 Each pad cell joins VSS from its metal1 shield in the gap beside the pad, and VDD from its metal2
-pin, in the same gap or, for the tank pad, straight up from its core side. The leaves are fed as follows:
+pin, in the same gap or, for the tank pad, straight up from its core side. The leaves are fed as
+follows:
 
 | leaf | VDD | VSS |
 |---|---|---|
@@ -87,7 +88,8 @@ of the whole cell, and three rf rows on the top's own extraction. Those rows sim
 `build/extracted/bukaro_gate_rs_merged.spice`, which `make macro-netlist` writes from the flat
 extraction as the leaves' netlists are written: M1's gate resistance estimate, the pad diodes'
 series resistance, and merged parallel fingers and MIM units. The flat netlist has 1,535 wiring
-capacitors. One rf run of it took about 90 s at tt, most of it in the trim pick's transient.
+capacitors. One rf run of it, trim pick included, took about 90 s at tt (`signoff sim
+signoff/bukaro_macro.toml rf --corner tt`).
 
 `make lef` writes `build/lef/bukaro.lef` from the same GDS with Magic (`lef write -hide`), so every
 shape but the pins is an obstruction, and the configuration reads it. The abstract is the drawn
